@@ -1,0 +1,49 @@
+"""Build PUF layouts"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from ...devices import provider
+from ...kits import get_kit
+from ...netlist import read_devices
+from . import cell, column
+
+BUILDERS = {"puf_cell": cell, "puf_column": column}
+
+
+def build(kit_name, name, netlists, out, cache):
+    kit = get_kit(kit_name)
+    devices = provider(kit, cache)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    sizes = read_devices(Path(netlists) / "puf_cell.spice", "puf_cell")
+    part = BUILDERS[name].build(kit, layout, devices, sizes)
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    target = out / f"{name}.gds"
+    staged = target.with_suffix(".part")
+    part.cell.write(str(staged))
+    staged.replace(target)
+    width, height = part.size
+    print(f"wrote {target} ({width:.3f} x {height:.3f} um)")
+    return target
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Build PUF layouts from their netlists.")
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--netlists", required=True, help="folder of the netlists that xschem wrote")
+    parser.add_argument("--out", required=True, help="folder for the GDS files")
+    parser.add_argument("--cache", required=True, help="folder for generated devices")
+    parser.add_argument("cells", nargs="+", choices=sorted(BUILDERS))
+    args = parser.parse_args(argv)
+    for name in args.cells:
+        build(args.kit, name, args.netlists, args.out, args.cache)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
