@@ -1,0 +1,50 @@
+# daedal-tile build
+
+KIT ?= sky130
+KITS := $(notdir $(wildcard blocks/puf/*))
+CELLS := puf_cell puf_column
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+SIGNOFF ?= signoff
+
+.PHONY: all install views test pytest signoff png clean
+
+all: install
+	@for kit in $(KITS); do $(MAKE) --no-print-directory views KIT=$$kit || exit 1; done
+
+# Make a virtual environment that sees the system's klayout, then install the package into it
+install: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+views: install
+	@test -d blocks/puf/$(KIT) || { echo "no schematics for kit '$(KIT)' in blocks/puf/$(KIT)" >&2; exit 1; }
+	@for cell in $(CELLS); do bash scripts/netlist.sh $(KIT) $$cell || exit 1; done
+	$(PYTHON) -m daedal.blocks.puf.build --kit $(KIT) --netlists build/$(KIT)/netlist \
+		--out build/$(KIT)/gds --cache build/$(KIT)/devices $(CELLS)
+
+pytest: install
+	$(PYTHON) -m pytest -q
+
+# Sign off every kit whose configuration exists; OPEN exits 0, FAIL and ERROR do not
+signoff:
+	@for kit in $(KITS); do \
+		echo "signoff run signoff/puf_$$kit.toml"; \
+		$(SIGNOFF) run signoff/puf_$$kit.toml || exit 1; \
+	done
+
+test: pytest
+	@for kit in $(KITS); do $(MAKE) --no-print-directory views KIT=$$kit || exit 1; done
+	$(MAKE) --no-print-directory signoff
+
+png:
+	@for cell in $(CELLS); do \
+		klayout -zz -r scripts/layout_png.py -rd gds=build/$(KIT)/gds/$$cell.gds \
+			-rd png=doc/images/$$cell.png -rd kit=$(KIT) || exit 1; \
+	done
+
+clean:
+	rm -rf build

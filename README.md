@@ -1,0 +1,73 @@
+# daedal-tile
+
+daedal-tile is a library of analog layout primitives for SKY130 (1.8 V devices) and SG13G2 (1.2 V CMOS), written in Python on klayout.db, and the blocks that are built only from it. The first block is a current-mode array PUF tile of 16 challenge rows by 9 bitline columns with 8 response bits, after the thesis *Current Mode, Array-Based Physical Unclonable Function Circuit* (University of Ioannina, 2024), chapters 3 and 4. A 16x16 6T SRAM macro follows.
+
+Every cell is drawn twice: as an xschem schematic with the kit's symbols, and as a layout placed and wired by the library. The layout reads each device's W, L and finger count from the netlist that xschem writes, so a size is entered once, in the schematic.
+
+## Status
+
+The SKY130 current cell and column are drawn and pass DRC, LVS and extraction. The sense amplifier, the row buffer, the tile and every bench of the specification are still to come, and every open item is a row of `signoff/pending`.
+
+| cell | schematic | layout | drc, lvs, pex |
+|---|---|---|---|
+| puf_cell | `blocks/puf/sky130/puf_cell.sch` | `daedal/blocks/puf/cell.py` | pass |
+| puf_column | `blocks/puf/sky130/puf_column.sch` | `daedal/blocks/puf/column.py` | pass |
+| puf_sa, puf_rowbuf, puf_tile | not drawn | not drawn | pending |
+
+![puf_cell layout](doc/images/puf_cell.png)
+
+The current cell is a self-biased threshold-difference loop. M1 (nfet_01v8, 0.84/1.0, diode) and M2 (nfet_01v8_lvt, 0.42/2.0) form the NMOS mirror, and M3 to M5 (pfet_01v8_lvt, 0.84/1.0) the PMOS mirror and its output copy. M6 (nfet_01v8, 0.42/0.15) switches the output branch onto the bitline when its row is enabled. The sources of M1 and M2 are the cell port VLOOP, which the tile's PEN footer connects to VSS, so the loops stay biased between reads. The cell study that settles these sizes is the next step.
+
+| port | direction | meaning |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V on SKY130 |
+| VLOOP | inout | loop ground, switched to VSS by the tile's PEN footer |
+| ROW | input | row enable from the row buffer, active high |
+| BL | inout | bitline, summed over the column |
+
+A column stacks 16 cells, mirrored in pairs so that neighbours share a supply rail, inside an n-tap ring tied to every VDD rail. The bitline, the loop ground and both supplies run through the column as second-metal straps, and the 16 row lines cross it in first metal. The pictures in `doc/images/` are made from the built GDS by `scripts/layout_png.py` (`make png`).
+
+## Tools
+
+You need these tools on your PATH and the process kits under `$PDK_ROOT` (`sky130A`, and `ihp-sg13g2` once that kit's cells exist):
+
+| tool | used for |
+|---|---|
+| xschem | schematics and their netlists |
+| Magic | the SKY130 device generators, and extraction inside sign-off |
+| netgen | LVS inside sign-off |
+| KLayout (klayout.db from PyPI, and the `klayout` program) | placement and wiring, DRC inside sign-off, pictures |
+| ngspice | every simulation |
+| `signoff` | the project's sign-off command |
+
+`signoff run signoff/puf_sky130.toml` runs DRC, LVS, extraction, the specification rows and the faults, and its last line is the verdict. Only a last line of `SIGNOFF PASS` means that a block is signed off. `SIGNOFF OPEN` means that every check that failed is an open row of `signoff/pending`, and `SIGNOFF FAIL` means that something failed that is not. Read `signoff help` for its checks.
+
+## Building
+
+```
+make                  # install the package and build every layout and netlist
+make views KIT=sky130 # the netlists and layouts of one kit, into build/sky130/
+make test             # pytest, every view, and signoff for each kit
+make png              # redraw doc/images from the built layouts
+```
+
+`make` installs the package `daedal` into a virtual environment in `build/venv`, which sees the system's klayout module. Netlists go to `build/KIT/netlist/`, layouts to `build/KIT/gds/`, and the devices that Magic generates are kept in `build/KIT/devices/`, one file for each distinct size. `make test` is the command that CI runs (`.ci/run`), and it fails when pytest or a sign-off run fails.
+
+xschem needs `$HOME/.xschem`, which `scripts/netlist.sh` creates when it is missing.
+
+## Library
+
+| module | contents |
+|---|---|
+| `daedal.kits` | the kit object: layers, the design rules that the primitives use with the kit's rule names, and the supply |
+| `daedal.devices` | MOS devices from Magic's generators, checked against the kit's minimum sizes before Magic runs |
+| `daedal.primitives` | via stacks, straps, tap strips, guard rings and current mirrors with optional dummies |
+| `daedal.route` | straight and L-shaped wires, and paths that change layer through via stacks |
+| `daedal.netlist` | device sizes read from an xschem netlist |
+| `daedal.blocks.puf` | the PUF cells, built only from the modules above |
+
+A primitive takes the kit object and its sizes and returns a cell with named pins. Pins are labels on metal in the cell's own top level, because LVS reads only top-level labels.
+
+## Design review
+
+`doc/design_review.rst` lists every case found in the reviews of the plan, its fix, and the test or run that covers it.
