@@ -154,6 +154,12 @@ def describe(kit, cell, spec):
     if len(terminals) != spec.nf + 1 or not gates:
         raise DeviceError(f"device {cell.name}: found {len(terminals)} source/drain strips and "
                           f"{len(gates)} gate contacts, expected {spec.nf + 1} and at least 1")
+
+    # Magic alternates the gate contacts of short multi-finger devices between both sides
+    wrong = [g for g in gates if (g.center().y < diff_box.center().y) != (spec.gate == "bottom")]
+    if wrong:
+        raise DeviceError(f"device {cell.name}: Magic put {len(wrong)} of {len(gates)} gate contacts on the "
+                          f"side opposite to '{spec.gate}'; use a longer gate or fewer fingers")
     return Device(cell, spec, gates, terminals, diff_box)
 
 

@@ -16,7 +16,10 @@ def _value(text):
     unit = match.group(2).lower()
     if unit not in scale:
         raise NetlistError(f"unknown unit in {text!r}")
-    return float(match.group(1)) * scale[unit]
+    try:
+        return float(match.group(1)) * scale[unit]
+    except ValueError:
+        raise NetlistError(f"cannot read the number {text!r}") from None
 
 
 def read_devices(path, subckt, prefix="sky130_fd_pr__"):
@@ -55,9 +58,12 @@ def read_devices(path, subckt, prefix="sky130_fd_pr__"):
             if key not in params:
                 raise NetlistError(f"{path}: {words[0]} has no {key.upper()}")
         nf = int(_value(params.get("nf", "1")))
-        multiplier = int(_value(params.get("mult", params.get("m", "1"))))
-        if multiplier != 1:
-            raise NetlistError(f"{path}: {words[0]} has m={multiplier}; draw each device as its own instance")
+        for key in ("mult", "m"):
+            multiplier = _value(params.get(key, "1"))
+            if multiplier != 1:
+                given = " ".join(f"{name}={params[name]}" for name in ("mult", "m") if name in params)
+                raise NetlistError(f"{path}: {words[0]} has a multiplier ({given}); "
+                                   "draw each device as its own instance")
         name = words[0][1:] if words[0][0] in "xX" else words[0]
         devices[name] = (models[0][len(prefix):], _value(params["w"]), _value(params["l"]), nf)
     if not found:

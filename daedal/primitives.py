@@ -205,7 +205,8 @@ def current_mirror(kit, layout, devices, spec, count, dummies=0, pitch=None, nam
         placed.append(x)
 
     gate = device.gates[0]
-    line = box(placed[dummies] + gate.left, gate.bottom, placed[dummies + count - 1] + gate.right, gate.top)
+    line = box(placed[dummies] + min(g.left for g in device.gates), min(g.bottom for g in device.gates),
+               placed[dummies + count - 1] + max(g.right for g in device.gates), max(g.top for g in device.gates))
     rect(part.cell, kit, "met1", line)
     part.pins["gate"] = [("met1", line)]
 
@@ -215,9 +216,8 @@ def current_mirror(kit, layout, devices, spec, count, dummies=0, pitch=None, nam
 
     for x in placed[:dummies] + placed[dummies + count:]:
         terminals = [t.moved(x, 0) for t in device.terminals]
-        dummy_gate = gate.moved(x, 0)
-        tie = box(terminals[0].left, min(dummy_gate.bottom, terminals[0].bottom),
-                  terminals[-1].right, max(dummy_gate.top, terminals[0].top))
+        tie = box(terminals[0].left, min(line.bottom, terminals[0].bottom),
+                  terminals[-1].right, max(line.top, terminals[0].top))
         rect(part.cell, kit, "met1", tie)
         part.pins.setdefault("dummy", []).append(("met1", tie))
 
@@ -244,7 +244,7 @@ def tap_strip(kit, layout, kind, length, net, width=0.3, name=None):
     grow = kit.rule("implant.enclose_tap")
     rect(cell, kit, "psdm" if kind == "ptap" else "nsdm", tap.enlarged(grow, grow))
     if kind == "ntap":
-        well = kit.rule("nwell.enclose_ntap")
+        well = kit.snap_up(max(kit.rule("nwell.enclose_ntap"), (kit.rule("nwell.width") - width) / 2))
         rect(cell, kit, "nwell", tap.enlarged(well, well))
 
     end = kit.rule(licon.enclose_below_end)

@@ -12,6 +12,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from daedal.blocks.puf import cell as cell_builder, column as column_builder  # noqa: E402
 from daedal.devices import Mos, provider  # noqa: E402
 from daedal.kits import get_kit  # noqa: E402
 from daedal.netlist import read_devices  # noqa: E402
@@ -41,6 +42,39 @@ def new_layout():
     return layout
 
 
+def drawn(cell, kit, layer, deep=False):
+    layout = cell.layout()
+    index = layout.find_layer(*kit.layer(layer))
+    if index is None:
+        return db.Region()
+    shapes = cell.begin_shapes_rec(index) if deep else cell.shapes(index)
+    return db.Region(shapes).merged()
+
+
+def texts(cell, kit, layer):
+    layout = cell.layout()
+    index = layout.find_layer(*kit.label_layer(layer))
+    if index is None:
+        return []
+    return [(shape.text_string, shape.text_pos) for shape in cell.shapes(index).each() if shape.is_text()]
+
+
+def labelled(cell, kit, layer, net):
+    """The top-level shapes of a layer that carry a label of the net."""
+    region = drawn(cell, kit, layer)
+    points = [point for text, point in texts(cell, kit, layer) if text == net]
+    return [polygon for polygon in region.each() if any(polygon.inside(point) for point in points)]
+
+
+def dbox(polygon, dbu=0.001):
+    return polygon.bbox().to_dtype(dbu)
+
+
+@pytest.fixture
+def layout():
+    return new_layout()
+
+
 @pytest.fixture(scope="session")
 def kit():
     return get_kit("sky130")
@@ -65,13 +99,11 @@ def devices(kit, puf_sizes, tmp_path_factory):
 
 @pytest.fixture(scope="session")
 def puf_cell(kit, devices, puf_sizes):
-    from daedal.blocks.puf import cell
-
-    return cell.build(kit, new_layout(), devices, puf_sizes)
+    layout = new_layout()
+    yield cell_builder.build(kit, layout, devices, puf_sizes)
 
 
 @pytest.fixture(scope="session")
 def puf_column(kit, devices, puf_sizes):
-    from daedal.blocks.puf import column
-
-    return column.build(kit, new_layout(), devices, puf_sizes)
+    layout = new_layout()
+    yield column_builder.build(kit, layout, devices, puf_sizes)
