@@ -134,7 +134,25 @@ def guard_ring(kit, layout, kind, inner_width, inner_height, net, tap_width=0.3,
         cell.shapes(layout.layer(*kit.layer("nwell"))).insert(ring.sized(round(kit.snap_up(well) / layout.dbu)))
 
     # contacts along each side, clear of the corners
-    end = kit.rule(licon.enclose_below_end)
+    _ring_cuts(cell, kit, "licon", outer, inner, tap_width, size, space, kit.rule(licon.enclose_below_end))
+    if metal:
+        mcon = kit.vias["mcon"]
+        cell.shapes(layout.layer(*kit.layer("met1"))).insert(ring)
+        _ring_cuts(cell, kit, "mcon", outer, inner, tap_width, kit.rule(mcon.size), kit.rule(mcon.space),
+                   kit.rule(mcon.enclose_above_end))
+
+    top_layer = "met1" if metal else "li"
+    bottom_side = box(outer.left, outer.bottom, outer.right, outer.bottom + tap_width)
+    label(cell, kit, top_layer, net, bottom_side.center())
+    part.pins[net] = [(top_layer, bottom_side)]
+    part.pins["inner"] = [(None, inner)]
+    part.pins["outer"] = [(None, outer)]
+    return part
+
+
+def _ring_cuts(cell, kit, layer, outer, inner, tap_width, size, space, end):
+    # keep the first cut of a side a full spacing past the corner, clear of the cuts of the side across it
+    end = max(end, space)
     offset = (tap_width - size) / 2
     sides = [
         (outer.left + tap_width + end, outer.right - tap_width - end, outer.bottom + offset, True),
@@ -145,31 +163,7 @@ def guard_ring(kit, layout, kind, inner_width, inner_height, net, tap_width=0.3,
     for start, stop, fixed, horizontal in sides:
         for position in _cut_positions(kit, start, stop, size, space):
             x, y = (position, fixed) if horizontal else (fixed, position)
-            rect(cell, kit, "licon", box(x, y, x + size, y + size))
-
-    if metal:
-        mcon = kit.vias["mcon"]
-        msize, mspace = kit.rule(mcon.size), kit.rule(mcon.space)
-        moffset = (tap_width - msize) / 2
-        cell.shapes(layout.layer(*kit.layer("met1"))).insert(ring)
-        msides = [
-            (outer.left + tap_width + 0.1, outer.right - tap_width - 0.1, outer.bottom + moffset, True),
-            (outer.left + tap_width + 0.1, outer.right - tap_width - 0.1, inner.top + moffset, True),
-            (outer.bottom + tap_width + 0.1, outer.top - tap_width - 0.1, outer.left + moffset, False),
-            (outer.bottom + tap_width + 0.1, outer.top - tap_width - 0.1, inner.right + moffset, False),
-        ]
-        for start, stop, fixed, horizontal in msides:
-            for position in _cut_positions(kit, start, stop, msize, mspace):
-                x, y = (position, fixed) if horizontal else (fixed, position)
-                rect(cell, kit, "mcon", box(x, y, x + msize, y + msize))
-
-    top_layer = "met1" if metal else "li"
-    bottom_side = box(outer.left, outer.bottom, outer.right, outer.bottom + tap_width)
-    label(cell, kit, top_layer, net, bottom_side.center())
-    part.pins[net] = [(top_layer, bottom_side)]
-    part.pins["inner"] = [(None, inner)]
-    part.pins["outer"] = [(None, outer)]
-    return part
+            rect(cell, kit, layer, box(x, y, x + size, y + size))
 
 
 def _cut_positions(kit, start, stop, size, space):

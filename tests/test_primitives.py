@@ -174,3 +174,15 @@ def test_ntap_strip_well_width(kit, layout):
     strip = tap_strip(kit, layout, "ntap", 4.0, "VDD")
     well = drawn(strip.cell, kit, "nwell")
     assert well.width_check(round(kit.rule("nwell.width") / 0.001)).is_empty()
+
+
+@pytest.mark.parametrize("metal", [False, True])
+@pytest.mark.parametrize("kind", ["ptap", "ntap"])
+def test_guard_ring_cut_spacing(kit, layout, kind, metal):
+    # sides just over 0.29 um plus whole cut pitches leave almost no slack, so the corner cuts come closest
+    ring = guard_ring(kit, layout, kind, 3.175, 2.095, "VDD", metal=metal)
+    cuts = [("licon", "licon.space")] + ([("mcon", "mcon.space")] if metal else [])
+    for layer, rule in cuts:
+        region = drawn(ring.cell, kit, layer)
+        assert not region.is_empty()
+        assert region.space_check(round(kit.rule(rule) / 0.001)).is_empty(), layer
