@@ -26,7 +26,7 @@ views: install
 	$(PYTHON) -m daedal.blocks.puf.build --kit $(KIT) --netlists build/$(KIT)/netlist \
 		--out build/$(KIT)/gds --cache build/$(KIT)/devices $(CELLS)
 
-pytest: install
+pytest: views
 	$(PYTHON) -m pytest -q
 
 # Sign off every kit whose configuration exists; OPEN exits 0, FAIL and ERROR do not
@@ -36,8 +36,10 @@ signoff:
 		$(SIGNOFF) run signoff/puf_$$kit.toml || exit 1; \
 	done
 
-test: pytest
+# The cell tests read the netlists that the views build
+test: install
 	@for kit in $(KITS); do $(MAKE) --no-print-directory views KIT=$$kit || exit 1; done
+	$(PYTHON) -m pytest -q
 	$(MAKE) --no-print-directory signoff
 
 png:

@@ -33,7 +33,9 @@ def pytest_configure(config):
 
 def puf_netlist():
     built = ROOT / "build" / "sky130" / "netlist" / "puf_cell.spice"
-    return built if built.exists() else CASES / "puf_cell.spice"
+    if not built.exists():
+        pytest.fail(f"{built.relative_to(ROOT)} is missing; run 'make views KIT=sky130' first")
+    return built
 
 
 def new_layout():
