@@ -40,6 +40,7 @@ class Device:
     gates: list
     terminals: list
     diff: db.DBox
+    extent: dict
 
 
 def check(kit, spec):
@@ -160,7 +161,12 @@ def describe(kit, cell, spec):
     if wrong:
         raise DeviceError(f"device {cell.name}: Magic put {len(wrong)} of {len(gates)} gate contacts on the "
                           f"side opposite to '{spec.gate}'; use a longer gate or fewer fingers")
-    return Device(cell, spec, gates, terminals, diff_box)
+    extent = {}
+    for name in ("nwell", "nsdm", "psdm", "poly"):
+        index = layout.find_layer(*kit.layer(name))
+        if index is not None and not cell.dbbox_per_layer(index).empty():
+            extent[name] = cell.dbbox_per_layer(index)
+    return Device(cell, spec, gates, terminals, diff_box, extent)
 
 
 def provider(kit, cache):

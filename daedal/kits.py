@@ -92,7 +92,7 @@ def _sky130(root):
     # periphery rules of the SKY130 design rule manual, by its names
     rules = _rules({
         "li.width": ("li.1", 0.17), "li.space": ("li.3", 0.17), "li.area": ("li.6", 0.0561),
-        "li.enclose_licon_end": ("li.5", 0.08),
+        "li.enclose_licon": ("li.5", 0.0), "li.enclose_licon_end": ("li.5", 0.08),
         "met1.width": ("m1.1", 0.14), "met1.space": ("m1.2", 0.14), "met1.area": ("m1.6", 0.083),
         "met2.width": ("m2.1", 0.14), "met2.space": ("m2.2", 0.14), "met2.area": ("m2.6", 0.0676),
         "met3.width": ("m3.1", 0.30), "met3.space": ("m3.2", 0.30), "met3.area": ("m3.6", 0.24),
@@ -117,7 +117,7 @@ def _sky130(root):
 
     vias = {
         "licon": Via("licon", "tap", "li", "licon.size", "licon.space",
-                     "tap.enclose_licon", "tap.enclose_licon_end", "li.enclose_mcon", "li.enclose_licon_end"),
+                     "tap.enclose_licon", "tap.enclose_licon_end", "li.enclose_licon", "li.enclose_licon_end"),
         "mcon": Via("mcon", "li", "met1", "mcon.size", "mcon.space",
                     "li.enclose_mcon", "li.enclose_mcon_end", "met1.enclose_mcon", "met1.enclose_mcon_end"),
         "via": Via("via", "met1", "met2", "via.size", "via.space",

@@ -20,7 +20,7 @@ def _place(cell, device, x, y):
         "left": device.terminals[0].moved(x, y),
         "right": device.terminals[-1].moved(x, y),
         "diff": device.diff.moved(x, y),
-        "bbox": device.cell.dbbox().moved(x, y),
+        "nsdm": device.extent["nsdm"].moved(x, y),
     }
 
 
@@ -66,7 +66,7 @@ def build(kit, layout, devices, sizes, name="puf_cell"):
     p_right = [pmos.terminals[-1].moved(pmos_x + dx, pmos_y) for dx in mirror.offsets]
     p_gate = pmos.gates[0]
     pmos_top = pmos_y + pmos.diff.top
-    pmos_implant = pmos_y + pmos.cell.dbbox().top - 0.18
+    pmos_implant = pmos_y + pmos.extent["psdm"].top
 
     # NMOS row, gate contacts on one line
     x1 = pmos_x + pmos.terminals[0].center().x - m1.terminals[0].center().x
@@ -94,12 +94,11 @@ def build(kit, layout, devices, sizes, name="puf_cell"):
         part.pins[net] = [("met1", rail)]
 
     # wells and implants across the cell so that stacked cells merge
-    nwell_bottom = min(pmos_y + pmos.cell.dbbox().bottom, ntap_bottom)
+    nwell_bottom = min(pmos_y + pmos.extent["nwell"].bottom, ntap_bottom)
     rect(cell, kit, "nwell", box(0, nwell_bottom, width, height + RAIL / 2 + inset))
-    n_implants = [d["bbox"] for d in (d1, d2, d6)]
-    rect(cell, kit, "nsdm", box(0, min(b.bottom for b in n_implants) + 0.005,
-                                width, gate_y - 0.035))
-    rect(cell, kit, "psdm", box(0, pmos_y + pmos.diff.bottom - implant, width, pmos_implant))
+    n_implants = [d["nsdm"] for d in (d1, d2, d6)]
+    rect(cell, kit, "nsdm", box(0, min(b.bottom for b in n_implants), width, max(b.top for b in n_implants)))
+    rect(cell, kit, "psdm", box(0, pmos_y + pmos.extent["psdm"].bottom, width, pmos_implant))
 
     # gate lines
     rect(cell, kit, "met1", box(d1["gate"].left, gate_y, d2["gate"].right, gate_top))
