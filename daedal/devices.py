@@ -1,6 +1,5 @@
 """MOS devices"""
 
-import hashlib
 import os
 import shutil
 import subprocess

@@ -1,6 +1,5 @@
 """Layout primitives"""
 
-import math
 
 import klayout.db as db
 

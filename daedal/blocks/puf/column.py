@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from ...primitives import guard_ring, strap
-from ...shapes import Part, box, label, rect
+from ...shapes import Part, box, rect, region
 from . import cell as puf_cell
 
 ROWS = 16
@@ -36,7 +36,7 @@ def build(kit, layout, devices, sizes, name="puf_column"):
     outer_top = total + RING_GAP + RING_WIDTH
 
     # n-well from each cell band out to the ring
-    wells = puf_cell_region(kit, unit, "nwell")
+    wells = [polygon.bbox().to_dtype(layout.dbu) for polygon in region(unit.cell, kit, "nwell").each()]
     for row in range(ROWS):
         for band in wells:
             y0, y1 = band.bottom, band.top
@@ -78,9 +78,3 @@ def build(kit, layout, devices, sizes, name="puf_column"):
     part.size = (outer_right - outer_left, outer_top - outer_bottom)
     return part
 
-
-def puf_cell_region(kit, unit, layer):
-    layout = unit.cell.layout()
-    index = layout.find_layer(*kit.layer(layer))
-    region = db.Region(unit.cell.begin_shapes_rec(index)).merged()
-    return [polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()]
