@@ -7,7 +7,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all install views test pytest signoff png clean
+.PHONY: all install views test pytest signoff study png clean
 
 all: install
 	@for kit in $(KITS); do $(MAKE) --no-print-directory views KIT=$$kit || exit 1; done
@@ -41,6 +41,10 @@ test: install
 	@for kit in $(KITS); do $(MAKE) --no-print-directory views KIT=$$kit || exit 1; done
 	$(PYTHON) -m pytest -q
 	$(MAKE) --no-print-directory signoff
+
+# Cell study on the extracted cell and the sizing candidates, outside CI
+study: views
+	PYTHON=$(PYTHON) bash scripts/study.sh $(KIT)
 
 png:
 	@for cell in $(CELLS); do \

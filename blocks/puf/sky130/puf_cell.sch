@@ -95,8 +95,8 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=M1
-W=0.84
-L=1
+W=0.42
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -11,6 +11,9 @@ PORTS = ["VDD", "VSS", "VLOOP", "ROW", "BL"]
 RAIL = 0.30
 BUS = 0.32
 LINE = 0.20
+# second-metal supply tracks, right of M1's drain strip, and the centre spacing they need from the loop ground
+SUPPLY_OFFSETS = {"VSS": 0.3, "VDD": 0.86}
+TRACK_PITCH = 0.46
 
 
 def _place(cell, device, x, y):
@@ -72,6 +75,11 @@ def build(kit, layout, devices, sizes, name="puf_cell"):
     x1 = pmos_x + pmos.terminals[0].center().x - m1.terminals[0].center().x
     d1 = _place(cell, m1, x1, gate_y - m1.gates[0].bottom)
     x2 = kit.snap_up(d1["diff"].right + space + 0.05 - m2.diff.left)
+
+    # keep the loop-ground track, halfway between the M1 and M2 sources, clear of the VDD track
+    vdd_x = kit.snap(d1["left"].right + SUPPLY_OFFSETS["VDD"])
+    vloop_min = vdd_x + TRACK_PITCH
+    x2 = max(x2, kit.snap_up(2 * vloop_min - d1["right"].right - m2.terminals[0].left))
     d2 = _place(cell, m2, x2, gate_y - m2.gates[0].bottom)
     x6 = pmos_x + mirror.offsets[2] + pmos.terminals[-1].center().x - m6.terminals[0].center().x
     d6 = _place(cell, m6, x6, gate_y - m6.gates[0].bottom)
@@ -155,8 +163,8 @@ def build(kit, layout, devices, sizes, name="puf_cell"):
     # full-height tracks: loop ground, bitline, supplies
     tracks = {"VLOOP": (vloop_x, (bridge.bottom + bridge.top) / 2),
               "BL": (bl_x, landing(d6["right"]).y),
-              "VSS": (kit.snap(ng.right + 0.3), 0.0),
-              "VDD": (kit.snap(ng.right + 0.86), height)}
+              "VSS": (kit.snap(ng.right + SUPPLY_OFFSETS["VSS"]), 0.0),
+              "VDD": (kit.snap(ng.right + SUPPLY_OFFSETS["VDD"]), height)}
     for net, (x, y) in tracks.items():
         via(cell, kit, db.DPoint(x, y), "met1", "met2", vertical=net not in ("VDD", "VSS"))
         track = box(x - LINE / 2 - (0.04 if net in ("VDD", "VSS") else 0), 0,

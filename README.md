@@ -6,7 +6,7 @@ Every cell is drawn twice: as an xschem schematic with the kit's symbols, and as
 
 ## Status
 
-The SKY130 current cell and column are drawn and pass DRC, LVS and extraction. The sense amplifier, the row buffer, the tile and every bench of the specification are still to come, and every open item is a row of `signoff/pending`.
+The SKY130 current cell and column are drawn and pass DRC, LVS and extraction, and the column meets the current_change row at all seven corners. The sense amplifier, the row buffer, the tile and the other benches of the specification are still to come, and every open item is a row of `signoff/pending`.
 
 | cell | schematic | layout | drc, lvs, pex |
 |---|---|---|---|
@@ -16,7 +16,7 @@ The SKY130 current cell and column are drawn and pass DRC, LVS and extraction. T
 
 ![puf_cell layout](doc/images/puf_cell.png)
 
-The current cell is a self-biased threshold-difference loop. M1 (nfet_01v8, 0.84/1.0, diode) and M2 (nfet_01v8_lvt, 0.42/2.0) form the NMOS mirror, and M3 to M5 (pfet_01v8_lvt, 0.84/1.0) the PMOS mirror and its output copy. M6 (nfet_01v8, 0.42/0.15) switches the output branch onto the bitline when its row is enabled. The sources of M1 and M2 are the cell port VLOOP, which the tile's PEN footer connects to VSS, so the loops stay biased between reads. The cell study that settles these sizes is the next step.
+The current cell is a self-biased threshold-difference loop. M1 (nfet_01v8, 0.42/0.5, diode) and M2 (nfet_01v8_lvt, 0.42/2.0) form the NMOS mirror, and M3 to M5 (pfet_01v8_lvt, 0.84/1.0) the PMOS mirror and its output copy. M6 (nfet_01v8, 0.42/0.15) switches the output branch onto the bitline when its row is enabled. The sources of M1 and M2 are the cell port VLOOP, which the tile's PEN footer connects to VSS, so the loops stay biased between reads. The sizes come from the cell study in `doc/puf/cell_study.md`, which also lists the items of the cell table that the cell does not meet.
 
 | port | direction | meaning |
 |---|---|---|
@@ -49,11 +49,25 @@ make                  # install the package and build every layout and netlist
 make views KIT=sky130 # the netlists and layouts of one kit, into build/sky130/
 make test             # pytest, every view, and signoff for each kit
 make png              # redraw doc/images from the built layouts
+make study KIT=sky130 # the cell study, outside CI, into build/study/sky130/
 ```
 
 `make` installs the package `daedal` into a virtual environment in `build/venv`, which sees the system's klayout module. Netlists go to `build/KIT/netlist/`, layouts to `build/KIT/gds/`, and the devices that Magic generates are kept in `build/KIT/devices/`, one file for each distinct size. `make test` is the command that CI runs (`.ci/run`), and it fails when pytest or a sign-off run fails.
 
 xschem needs `$HOME/.xschem`, which `scripts/netlist.sh` creates when it is missing.
+
+## Cell study
+
+`make study KIT=sky130` runs the study benches in `benches/sky130/study/` through `signoff sim`, on the extracted cell and on the sizing candidates in `benches/sky130/study/candidates/` (schematic level), and scores them with `python -m daedal.cellstudy`. It takes about 15 minutes on 8 cores and writes `doc/puf/cell_study_sky130_results.md`, a table of every item of the cell table with its figure and verdict. The benches are listed in `signoff/puf_sky130.toml`, but no row of the specification uses them, so `signoff run` does not run them.
+
+| bench | what it measures |
+|---|---|
+| `cell_mc.sp` | 16 cells a sample at 1.62, 1.8 and 1.98 V, the nominal point and the four box corners, and a disabled row at 125 C |
+| `headroom.sp` | V_DS and V_DSAT of every transistor at the low supply, -40 and 125 C |
+| `powerup.sp` | the start after a supply ramp, from the idle state and with PEN tied to the supply |
+| `powerup_high.sp` | the return from a high-current start |
+| `switch.sp` | the bitline current after the row edge |
+| `loop.sp` | the loop current and the two open-loop halves of the NMOS mirror |
 
 ## Library
 
@@ -65,6 +79,7 @@ xschem needs `$HOME/.xschem`, which `scripts/netlist.sh` creates when it is miss
 | `daedal.route` | straight and L-shaped wires, and paths that change layer through via stacks |
 | `daedal.netlist` | device sizes read from an xschem netlist |
 | `daedal.blocks.puf` | the PUF cells, built only from the modules above |
+| `daedal.cellstudy` | the figures of the cell study, read from the study runs |
 
 A primitive takes the kit object and its sizes and returns a cell with named pins. Pins are labels on metal in the cell's own top level, because LVS reads only top-level labels.
 
