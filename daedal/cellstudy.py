@@ -450,7 +450,7 @@ class Study:
                                                      points["supply_high"])
         self.add("supply_change_pct", "supply change of 8-cell means, worst of 2,000 groups", worst_change,
                  f"{seeds}, 27 C", "%")
-        self.add("supply_change_pct", "supply change of 8-cell means, average", mean_change, f"{seeds}, 27 C", "%")
+        self.add("supply_change_mean", "supply change of 8-cell means, average", mean_change, f"{seeds}, 27 C", "%")
 
     def score_corners(self):
         bench = self.bench("cell_mc_corners")
