@@ -437,3 +437,121 @@ def test_single_run_refuses_samples(tmp_path):
     powerup_run(tmp_path, "tt", 2, np.zeros(16))
     with pytest.raises(StudyError):
         cellstudy.single_run(tmp_path / "powerup", "powerup", "tt")
+
+
+# Corners, headroom, switch and loop parts on made-up runs
+
+def test_corners_part(tmp_path):
+    base = tmp_path / "cell_mc_corners" / "spec" / "cell_mc"
+    for corner in cellstudy.CORNERS:
+        run = base / corner
+        change = 0.07 if corner == "sf" else 0.05
+        for name, scale in (("supply_low", 1 - change), ("supply_nom", 1.0), ("supply_high", 1 + change),
+                            ("box_lv_hot", 1.0), ("box_hv_hot", 1.0)):
+            write(run / f"{name}.txt", currents_text(np.full(16, 2e-6 * scale)))
+        leak = 4e-8 if corner == "ff_hot" else 1e-11
+        for name in ("leak_lv_hot", "leak_hv_hot"):
+            write(run / f"{name}.txt", currents_text(np.full(16, -leak)))
+    rows = {row[0]: row for row in cellstudy.Study(tmp_path).score(["corners"])}
+    supply = rows["supply change of the cell current, worst corner"]
+    assert supply[3] == pytest.approx(7.0) and supply[4].startswith("sf") and supply[6]
+    leakage = rows["disabled-row leakage over an enabled cell"]
+    assert leakage[3] == pytest.approx(2.0) and "ff_hot" in leakage[4] and not leakage[6]
+
+
+def switch_folder(root, bench, slow_corner):
+    time = np.linspace(0, 30e-9, 3001)
+    for corner in cellstudy.CORNERS:
+        run = root / bench / "spec" / "switch" / corner
+        tau = 3e-9 if corner == slow_corner else 0.1e-9
+        rise = np.clip((time - cellstudy.ROW_EDGE) / tau, 0, None)
+        final = np.full(16, 2e-6)
+        write(run / "switch_op.txt", currents_text(final))
+        write(run / "switch_tran.txt", table_text(time, np.outer(1 - np.exp(-rise), final)))
+
+
+def test_switch_part(tmp_path):
+    switch_folder(tmp_path, "switch", "ss_hot")
+    rows = {row[0]: row for row in cellstudy.Study(tmp_path).score(["switch"])}
+    settle = rows["output switch settling to 1 %, as drawn, slowest cell"]
+    assert settle[3] == pytest.approx(3 * math.log(100), rel=0.01) and settle[4].startswith("ss_hot")
+    assert not settle[6]
+    error = rows["output switch error 1 ns after the row edge, as drawn"]
+    assert error[3] == pytest.approx(100 * math.exp(-1 / 3), rel=0.01)
+
+
+def test_switch_attempts_are_required(tmp_path):
+    switch_folder(tmp_path, "switch_shielded", "tt")
+    with pytest.raises(StudyError):
+        cellstudy.Study(tmp_path).score(["switch_attempts"])
+
+
+def show_text(values):
+    # one block in the layout that ngspice's show prints, three devices a block
+    lines = []
+    names = list(values)
+    for start in range(0, len(names), 3):
+        block = names[start:start + 3]
+        lines.append(" BSIM4v5: Berkeley Short Channel IGFET Model-4")
+        lines.append("     device " + " ".join(f"m.{name}.msky130" for name in block))
+        lines.append("      model " + " ".join(f"{name}:model.1" for name in block))
+        for parameter in ("vds", "vdsat"):
+            lines.append(f"        {parameter} " + " ".join(f"{values[name][parameter]:.6g}" for name in block))
+        lines.append("")
+    return "\n".join(lines) + "\n"
+
+
+def test_headroom_part(tmp_path):
+    cells = (FIXTURES / "puf_cell_extracted.spice").read_text()
+    roles = cellstudy.role_map(FIXTURES / "puf_cell_extracted.spice")
+    rng = np.random.default_rng(7)
+    for corner in ("tt", "ss_cold"):
+        for seed in (1, 2):
+            run = tmp_path / "headroom" / "spec" / "headroom" / f"{corner}_vdd_1.62_sample_{seed}"
+            write(run / "cells.spice", cells)
+            values = {}
+            # M2 sits 40 mV above V_DSAT with 10 mV of spread, so its 3-sigma figure is about 10 mV
+            for k in range(16):
+                for role in ("M1", "M2", "M3", "M4", "M5", "M6"):
+                    vds = (0.24 if role == "M2" else 0.6) + 0.01 * rng.standard_normal()
+                    values[f"x{k}.{roles[role]}"] = {"vds": vds, "vdsat": 0.2}
+            for temp in ("cold", "hot"):
+                write(run / f"headroom_{temp}.txt", show_text(values))
+            pg = 1000 * values["x0." + roles["M2"]]["vds"]
+            write(run / "run.log", f"vpg_mv = {pg:.3f}\n")
+    rows = cellstudy.Study(tmp_path).score(["headroom"])
+    assert all(row[4].startswith("M2") for row in rows)
+    assert all(-30 < row[3] < 40 and row[6] is False for row in rows)
+
+
+def test_headroom_part_refuses_a_wrong_device(tmp_path):
+    test_headroom_part(tmp_path)
+    for log in (tmp_path / "headroom").rglob("run.log"):
+        log.write_text("vpg_mv = 950.0\n")
+    with pytest.raises(StudyError):
+        cellstudy.Study(tmp_path).score(["headroom"])
+
+
+def test_loop_part(tmp_path):
+    run = tmp_path / "loop" / "spec" / "loop" / "tt"
+    cells = (FIXTURES / "puf_cell_extracted.spice").read_text()
+    write(run / "cells.spice", cells)
+    write(run / "run.sp", "* loop\nxm1 d1 g 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5\n"
+                          "xm2 d2 g 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2\n")
+    write(run / "loop_show.txt", (FIXTURES / "loop_show.txt").read_text())
+    write(run / "run.log", "open_loop_ua = 2.0273\n")
+    rows = {row[0]: row for row in cellstudy.Study(tmp_path).score(["loop"])}
+    simulated = rows["loop current, simulated (M2 branch)"][3]
+    hand = next(row[3] for label, row in rows.items() if label.startswith("loop current, hand"))
+    assert simulated == pytest.approx(2.09302, rel=1e-4)
+    # the hand estimate must land within a factor of 2 of the simulation
+    assert 0.5 < hand / simulated < 2.0
+
+
+def test_loop_part_refuses_stale_open_loop_sizes(tmp_path):
+    test_loop_part(tmp_path)
+    run = tmp_path / "loop" / "spec" / "loop" / "tt"
+    write(run / "run.sp", "* loop\nxm1 d1 g 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=1\n"
+                          "xm2 d2 g 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2\n")
+    with pytest.raises(StudyError):
+        cellstudy.Study(tmp_path).score(["loop"])
