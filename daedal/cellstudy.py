@@ -211,6 +211,14 @@ def single_run(folder, bench, corner):
     return runs[0]
 
 
+def seed_range(runs):
+    """The sample numbers of a list of runs, for the report."""
+    numbers = [int(match.group(1)) for match in (re.search(r"_sample_(\d+)$", run.name) for run in runs) if match]
+    if len(numbers) != len(runs):
+        raise StudyError("a run without a sample number among samples")
+    return f"{len(numbers)} seeds, {min(numbers)} to {max(numbers)}"
+
+
 def find_runs(folder, bench, corner):
     """The run folders of one bench at one corner: its samples in seed order, or its one run."""
     base = Path(folder) / "spec" / bench
@@ -425,7 +433,7 @@ class Study:
 
     def score_monte_carlo(self):
         runs, points = self.monte_carlo("tt")
-        seeds = f"tt, seeds 1 to {len(runs)}, {len(points['box_nom'])} cells"
+        seeds = f"tt, {seed_range(runs)}, {len(points['box_nom'])} cells"
         errors = {BOX[name]: bit_error_pct(points["box_nom"], points[name]) for name in BOX}
         where, value = worst(errors, "max")
         self.add("bit_error_pct", "cell bit error, worst box corner", value, f"{where}; {seeds}", "%")
@@ -438,7 +446,7 @@ class Study:
             errors = {BOX[name]: bit_error_pct(other["box_nom"], other[name]) for name in BOX}
             where, value = worst(errors, "max")
             self.add("bit_error_pct", f"cell bit error, worst box corner, process of {corner}", value,
-                     f"{where}; seeds 1 to {len(others)}", "%")
+                     f"{where}; {seed_range(others)}", "%")
 
         spreads = {"1.8 V, 27 C": spread_pct(points["box_nom"])}
         spreads.update({BOX[name]: spread_pct(points[name]) for name in BOX})
@@ -495,7 +503,7 @@ class Study:
                 figures = {device: low_3sigma(values) for device, values in margins.items()}
                 device, value = worst(figures, "min")
                 self.add("headroom_mv", f"V_DS - V_DSAT of M2 to M5 at 1.62 V, {label}, mean - 3 sigma", value,
-                         f"{device}; {corner}, seeds 1 to {len(runs)}", "mV")
+                         f"{device}; {corner}, {seed_range(runs)}", "mV")
 
     def settle_times(self, runs, tables, stop, high_runs=None):
         """Settling times of every cell and the offset of every cell's last sample from its operating point."""
@@ -541,7 +549,7 @@ class Study:
                 raise StudyError(f"powerup has {len(runs)} samples at {corner}, powerup_high {len(high_runs)}")
             times, offsets = self.settle_times(runs, tables, WINDOWS[bench], high_runs)
             window = f"{WINDOWS[bench] * 1e6:g} us" + (", high-current start 1 us" if high else "")
-            self.power_rows(times, offsets, f"{corner}, seeds 1 to {len(runs)}, {window}")
+            self.power_rows(times, offsets, f"{corner}, {seed_range(runs)}, {window}")
 
     def switch_figures(self, bench):
         settles, errors = {}, {}
@@ -556,7 +564,7 @@ class Study:
                 for k in range(CELLS):
                     corner_settle.append(settle_time(time, currents[:, k], final[k], ROW_EDGE))
                     corner_error.append(100 * abs(value_at(time, currents[:, k], ROW_EDGE + 1e-9) / final[k] - 1))
-            where = f"{corner}, seeds 1 to {len(runs)}" if len(runs) > 1 else f"{corner}, no mismatch"
+            where = f"{corner}, {seed_range(runs)}" if len(runs) > 1 else f"{corner}, no mismatch"
             settles[where] = 1e9 * max(corner_settle)
             errors[where] = max(corner_error)
         return settles, errors

@@ -555,3 +555,10 @@ def test_loop_part_refuses_stale_open_loop_sizes(tmp_path):
                           "xm2 d2 g 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2\n")
     with pytest.raises(StudyError):
         cellstudy.Study(tmp_path).score(["loop"])
+
+
+def test_seed_range_names_the_draw(tmp_path):
+    runs = [tmp_path / f"tt_sample_{number}" for number in (20002, 20001)]
+    assert cellstudy.seed_range(runs) == "2 seeds, 20001 to 20002"
+    with pytest.raises(StudyError):
+        cellstudy.seed_range([tmp_path / "tt"])
