@@ -2,7 +2,7 @@
 
 KIT ?= sky130
 KITS := $(notdir $(wildcard blocks/puf/*))
-CELLS := puf_cell puf_column
+CELLS := puf_cell puf_column puf_rowbuf
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff

@@ -1,14 +1,21 @@
 # Layout primitives
 
+import shutil
+import subprocess
+from collections import Counter
+
 import klayout.db as db
+import klayout.rdb as rdb
 import pytest
 
 from conftest import dbox, drawn, labelled, new_layout, texts
 from daedal.devices import Mos
-from daedal.primitives import (CUTS, METALS, PrimitiveError, current_mirror, guard_ring, strap, tap_strip,
-                               via_stack)
+from daedal.primitives import (CUTS, METALS, PrimitiveError, common_centroid, cross_coupled_pair, current_mirror,
+                               guard_ring, interdigitated, matched_array, strap, tap_strip, via_stack)
 
 STACKS = [("li", "met1"), ("met1", "met2"), ("met2", "met3"), ("li", "met3")]
+SMALL = Mos("nfet_01v8", 0.42, 0.15, 1, "top")
+PAIRS = [SMALL, Mos("pfet_01v8", 0.84, 0.5, 1, "bottom")]
 
 
 def hole(polygon):
@@ -186,3 +193,279 @@ def test_guard_ring_cut_spacing(kit, layout, kind, metal):
         region = drawn(ring.cell, kit, layer)
         assert not region.is_empty()
         assert region.space_check(round(kit.rule(rule) / 0.001)).is_empty(), layer
+
+
+def drc(kit, cell, folder):
+    """Violations of the kit's KLayout DRC deck in one cell, by rule."""
+    deck = kit.root / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
+    if shutil.which("klayout") is None or not deck.exists():
+        pytest.fail(f"cannot run DRC: klayout on PATH and {deck} are both needed")
+    gds, report = folder / f"{cell.name}.gds", folder / f"{cell.name}.lyrdb"
+    options = db.SaveLayoutOptions()
+    options.select_cell(cell.cell_index())
+    cell.layout().write(str(gds), options)
+    print(f"running {deck.name} on {cell.name}")
+    run = subprocess.run(["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"report={report}",
+                          "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", "thr=1"],
+                         capture_output=True, text=True, timeout=600)
+    assert run.returncode == 0 and report.exists(), run.stdout[-2000:] + run.stderr[-2000:]
+    database = rdb.ReportDatabase()
+    database.load(str(report))
+    return {category.name(): category.num_items() for category in database.each_category() if category.num_items()}
+
+
+def centres(array, letter):
+    # read the order from the placed instances, not from the part's own attributes
+    placed = sorted(instance.dcplx_trans.disp.x for instance in array.cell.each_inst())
+    dummies = (len(placed) - len(array.pattern)) // 2
+    real = placed[dummies:dummies + len(array.pattern)]
+    middle = array.device.diff.center().x
+    return [x + middle for x, role in zip(real, array.pattern) if role == letter]
+
+
+def covered(region, area):
+    return (db.Region(area.to_itype(0.001)) - region).is_empty()
+
+
+@pytest.mark.parametrize("count_a, count_b, pattern", [
+    (2, 2, "ABBA"), (2, 1, "ABA"), (1, 2, "BAB"), (4, 2, "ABAABA"), (2, 4, "BABBAB"), (4, 4, "ABABBABA"),
+    (3, 2, "ABABA"),
+])
+def test_common_centroid_patterns(count_a, count_b, pattern):
+    assert common_centroid(count_a, count_b) == pattern
+    assert pattern == pattern[::-1]
+    assert Counter(pattern) == Counter(A=count_a, B=count_b)
+
+
+@pytest.mark.parametrize("count_a, count_b", [(1, 1), (3, 1), (1, 3), (3, 3), (0, 2), (2, 0)])
+def test_common_centroid_refuses(count_a, count_b):
+    with pytest.raises(PrimitiveError):
+        common_centroid(count_a, count_b)
+
+
+@pytest.mark.parametrize("count_a, count_b, pattern", [(2, 2, "ABAB"), (1, 1, "AB"), (3, 1, "AABA"), (1, 3, "BBAB"),
+                                                       (3, 3, "ABABAB")])
+def test_interdigitated(count_a, count_b, pattern):
+    assert interdigitated(count_a, count_b) == pattern
+    if count_a != count_b:
+        assert interdigitated(count_b, count_a) == pattern.translate(str.maketrans("AB", "BA"))
+
+
+def test_interdigitated_refuses():
+    with pytest.raises(PrimitiveError):
+        interdigitated(0, 2)
+
+
+@pytest.mark.magic
+@pytest.mark.parametrize("pattern", ["ABBA", "ABAB", "AABB", "ABCCBA", common_centroid(4, 2)])
+@pytest.mark.parametrize("dummies", [0, 1, 2])
+def test_matched_array_order(kit, layout, devices, pattern, dummies):
+    array = matched_array(kit, layout, devices, SMALL, pattern, dummies)
+    device = array.device
+    placed = sorted(instance.dcplx_trans.disp.x for instance in array.cell.each_inst())
+    assert len(placed) == len(pattern) + 2 * dummies
+    assert placed == pytest.approx(array.offsets)
+    assert array.pattern == pattern
+    for left, right in zip(placed, placed[1:]):
+        assert right - left == pytest.approx(array.pitch)
+    assert array.pitch >= device.diff.width() + kit.rule("diff.space") - 1e-9
+
+    # check the pins name the devices in the order of the pattern
+    gate_x = device.gates[0].center().x
+    found = {}
+    for name in array.pins:
+        if name.endswith("_gate"):
+            found[array.pins[name][0][1].center().x - gate_x] = name[:-len("_gate")]
+    order = [found[x] for x in sorted(found)]
+    assert "".join(name[0] for name in order) == pattern
+    for letter in set(pattern):
+        assert [name for name in order if name[0] == letter] == [f"{letter}{k}" for k in range(pattern.count(letter))]
+    for name, x in zip(order, placed[dummies:]):
+        assert array.pins[f"{name}_gate"][0][1].center().x == pytest.approx(x + gate_x)
+        assert array.pins[f"{name}_left"][0][1] == device.terminals[0].moved(x, 0)
+        assert array.pins[f"{name}_right"][0][1] == device.terminals[-1].moved(x, 0)
+
+
+@pytest.mark.magic
+@pytest.mark.parametrize("pattern", [common_centroid(2, 2), common_centroid(4, 4), common_centroid(2, 1),
+                                     common_centroid(4, 2)])
+def test_common_centroid_array(kit, layout, devices, pattern):
+    array = matched_array(kit, layout, devices, SMALL, pattern)
+    a, b = centres(array, "A"), centres(array, "B")
+    assert abs(sum(a) / len(a) - sum(b) / len(b)) < 0.001
+
+
+@pytest.mark.magic
+def test_grouped_array_centroids_differ(kit, layout, devices):
+    array = matched_array(kit, layout, devices, SMALL, "AABB")
+    a, b = centres(array, "A"), centres(array, "B")
+    assert sum(b) / len(b) - sum(a) / len(a) == pytest.approx(2 * array.pitch)
+
+
+@pytest.mark.magic
+@pytest.mark.parametrize("dummies", [1, 2])
+def test_matched_array_dummies_tied(kit, layout, devices, dummies):
+    array = matched_array(kit, layout, devices, SMALL, "ABBA", dummies)
+    device = array.device
+    placed = sorted(instance.dcplx_trans.disp.x for instance in array.cell.each_inst())
+    metal = drawn(array.cell, kit, "met1", deep=True)
+    ties = array.pins["dummy"]
+    assert len(ties) == 2
+    tie_region = metal.interacting(db.Region([tie.to_itype(0.001) for _, tie in ties]))
+
+    # check every terminal of each dummy at both ends sits in a tie and no real device touches one
+    ends = placed[:dummies] + placed[-dummies:]
+    assert [x for role, x in zip(array.roles, array.offsets) if role == "dummy"] == pytest.approx(ends)
+    for x in ends:
+        for shape in device.gates + device.terminals:
+            assert covered(tie_region, shape.moved(x, 0))
+    for name, pin in array.pins.items():
+        if name != "dummy":
+            assert tie_region.interacting(db.Region(pin[0][1].to_itype(0.001))).is_empty(), name
+    (_, left), (_, right) = ties
+    assert left.right < array.offsets[dummies] and right.left > array.offsets[-dummies - 1]
+
+
+@pytest.mark.magic
+def test_matched_array_pitch(kit, devices):
+    minimum = devices.load(new_layout(), SMALL).diff.width() + kit.rule("diff.space")
+    array = matched_array(kit, new_layout(), devices, SMALL, "ABBA", pitch=minimum)
+    assert array.pitch == pytest.approx(minimum)
+    with pytest.raises(PrimitiveError, match="difftap.3"):
+        matched_array(kit, new_layout(), devices, SMALL, "ABBA", pitch=minimum - 0.005)
+    with pytest.raises(PrimitiveError, match="grid"):
+        matched_array(kit, new_layout(), devices, SMALL, "ABBA", pitch=minimum + 0.0025)
+
+
+@pytest.mark.magic
+def test_matched_array_balanced(kit, devices):
+    matched_array(kit, new_layout(), devices, SMALL, "ABBA", balanced=True)
+    matched_array(kit, new_layout(), devices, SMALL, "ABB")
+    for pattern in ("ABB", "AAAB", "ABCAB"):
+        with pytest.raises(PrimitiveError, match="not balanced"):
+            matched_array(kit, new_layout(), devices, SMALL, pattern, balanced=True)
+
+
+@pytest.mark.magic
+@pytest.mark.parametrize("arguments, message", [
+    (dict(pattern=""), "at least one"),
+    (dict(pattern="AB1"), "A to Z"),
+    (dict(pattern="ab"), "A to Z"),
+    (dict(pattern="A B"), "A to Z"),
+    (dict(dummies=-1), "dummy count"),
+])
+def test_matched_array_refuses(kit, layout, devices, arguments, message):
+    settings = dict(pattern="ABBA", dummies=1)
+    settings.update(arguments)
+    with pytest.raises(PrimitiveError, match=message):
+        matched_array(kit, layout, devices, SMALL, **settings)
+
+
+@pytest.mark.magic
+def test_multi_finger_array_pins(kit, layout, devices):
+    array = matched_array(kit, layout, devices, Mos("nfet_01v8", 1.0, 0.5, 2, "top"), "ABAB")
+    metal = drawn(array.cell, kit, "met1", deep=True)
+    for k, x in enumerate(array.offsets[1:-1]):
+        name = f"{'AB'[k % 2]}{k // 2}"
+        gate = metal.interacting(db.Region(array.pins[f"{name}_gate"][0][1].to_itype(0.001)))
+        assert gate.count() == 1
+        for contact in array.device.gates:
+            assert covered(gate, contact.moved(x, 0))
+        assert array.pins[f"{name}_sd1"][0][1] == array.device.terminals[1].moved(x, 0)
+
+
+@pytest.mark.magic
+@pytest.mark.parametrize("spec", [SMALL, Mos("pfet_01v8", 0.84, 0.5, 1, "bottom")])
+def test_matched_array_drc(kit, layout, devices, spec, tmp_path):
+    array = matched_array(kit, layout, devices, spec, "ABBA", 1)
+    assert drc(kit, array.cell, tmp_path) == {}
+
+
+def extract(kit, cell):
+    """MOS devices and nets of a cell, flattened, with the nets named by the met1 labels."""
+    flat = new_layout()
+    top = flat.create_cell(cell.name)
+    top.copy_tree(cell)
+    top.flatten(True)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(flat, top, []))
+    layers = {name: l2n.make_layer(flat.layer(*kit.layer(name)), name)
+              for name in ("diff", "poly", "licon", "li", "mcon", "met1", "via", "met2")}
+    source_drain = layers["diff"] - layers["poly"]
+    l2n.register(source_drain, "sd")
+    extractor = db.DeviceExtractorMOS3Transistor("MOS")
+    l2n.extract_devices(extractor, {"SD": source_drain, "G": layers["diff"] & layers["poly"], "P": layers["poly"]})
+    chain = [source_drain, layers["licon"], layers["li"], layers["mcon"], layers["met1"], layers["via"], layers["met2"]]
+    for layer in chain + [layers["poly"]]:
+        l2n.connect(layer)
+    for lower, upper in zip(chain, chain[1:]):
+        l2n.connect(lower, upper)
+    l2n.connect(layers["poly"], layers["licon"])
+    for metal in ("met1", "met2"):
+        l2n.connect(layers[metal], l2n.make_text_layer(flat.layer(*kit.label_layer(metal)), f"{metal}_label"))
+    l2n.extract_netlist()
+    return l2n, layers
+
+
+@pytest.mark.magic
+@pytest.mark.parametrize("spec", PAIRS)
+def test_cross_coupled_pair_drc(kit, layout, devices, spec, tmp_path):
+    pair = cross_coupled_pair(kit, layout, devices, spec)
+    assert drc(kit, pair.cell, tmp_path) == {}
+
+
+@pytest.mark.magic
+@pytest.mark.parametrize("spec", PAIRS)
+def test_cross_coupled_pair_netlist(kit, layout, devices, spec):
+    pair = cross_coupled_pair(kit, layout, devices, spec)
+    for net in ("A_drain", "B_drain", "S", "dummy"):
+        assert any(text == net for text, _ in texts(pair.cell, kit, "met1")), net
+    l2n, layers = extract(kit, pair.cell)
+    circuit = l2n.netlist().circuit_by_name(pair.cell.name)
+
+    # check every transistor: the halves of A and of B cross, the dummies sit on their own net
+    found = Counter()
+    for device in circuit.each_device():
+        nets = {terminal: device.net_for_terminal(terminal).name for terminal in ("S", "G", "D")}
+        found[(nets["G"], tuple(sorted((nets["S"], nets["D"]))))] += 1
+    assert found == {
+        ("B_drain", ("A_drain", "S")): 2,
+        ("A_drain", ("B_drain", "S")): 2,
+        ("dummy", ("dummy", "dummy")): 2,
+    }
+
+    # check the gate contacts of each letter against the drain nets by probing the array's pins
+    def net(name):
+        layer, area = pair.array.pins[name][0]
+        return l2n.probe_net(layers[layer], area.center()).name
+
+    assert {net("B0_gate"), net("B1_gate"), net("A0_right"), net("A1_right")} == {"A_drain"}
+    assert {net("A0_gate"), net("A1_gate"), net("B0_right"), net("B1_right")} == {"B_drain"}
+    assert {net(f"{name}_left") for name in ("A0", "A1", "B0", "B1")} == {"S"}
+
+
+@pytest.mark.magic
+@pytest.mark.parametrize("spec", PAIRS)
+def test_cross_coupled_pair_symmetric(kit, layout, devices, spec):
+    pair = cross_coupled_pair(kit, layout, devices, spec)
+    l2n, layers = extract(kit, pair.cell)
+
+    # compare the cuts and the metal area that each crossing net holds
+    measured = {}
+    for name in ("A_drain", "B_drain"):
+        [(_, track)] = [pin for pin in pair.pins[name] if pin[0] == "met1"]
+        net = l2n.probe_net(layers["met1"], track.center())
+        assert net.name == name
+        shapes = {layer: l2n.shapes_of_net(net, layers[layer], True).merged() for layer in ("via", "met1", "met2")}
+        measured[name] = (shapes["via"].count(), shapes["met1"].area(), shapes["met2"].area())
+        print(f"{name}: {measured[name][0]} vias, met1 {measured[name][1] * 1e-6:.4f} um2, "
+              f"met2 {measured[name][2] * 1e-6:.4f} um2")
+    assert measured["A_drain"] == measured["B_drain"]
+    assert measured["A_drain"][0] > 0 and measured["A_drain"][2] > 0
+
+
+@pytest.mark.magic
+def test_cross_coupled_pair_refuses(kit, layout, devices):
+    with pytest.raises(PrimitiveError, match="single-finger"):
+        cross_coupled_pair(kit, layout, devices, Mos("nfet_01v8", 1.0, 0.5, 2, "top"))
+    with pytest.raises(PrimitiveError, match="dummy count"):
+        cross_coupled_pair(kit, layout, devices, SMALL, dummies=-1)

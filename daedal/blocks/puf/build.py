@@ -9,9 +9,11 @@ import klayout.db as db
 from ...devices import provider
 from ...kits import get_kit
 from ...netlist import read_devices
-from . import cell, column
+from . import cell, column, rowbuf
 
-BUILDERS = {"puf_cell": cell, "puf_column": column}
+BUILDERS = {"puf_cell": cell, "puf_column": column, "puf_rowbuf": rowbuf}
+# netlist that holds each layout's device sizes, where it is not the layout's own
+SIZES_FROM = {"puf_column": "puf_cell"}
 
 
 def build(kit_name, name, netlists, out, cache):
@@ -19,7 +21,8 @@ def build(kit_name, name, netlists, out, cache):
     devices = provider(kit, cache)
     layout = db.Layout()
     layout.dbu = 0.001
-    sizes = read_devices(Path(netlists) / "puf_cell.spice", "puf_cell")
+    source = SIZES_FROM.get(name, name)
+    sizes = read_devices(Path(netlists) / f"{source}.spice", source)
     part = BUILDERS[name].build(kit, layout, devices, sizes)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
