@@ -7,7 +7,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all install views test pytest signoff study png clean
+.PHONY: all install views test pytest signoff study amplifier-study png clean
 
 all: install
 	@for kit in $(KITS); do $(MAKE) --no-print-directory views KIT=$$kit || exit 1; done
@@ -45,6 +45,10 @@ test: install
 # Cell study on the extracted cell and the sizing candidates, outside CI
 study: views
 	PYTHON=$(PYTHON) bash scripts/study.sh $(KIT)
+
+# Amplifier study on the extracted amplifier, outside CI; LEVEL=--schematic runs it on the schematic
+amplifier-study: views
+	PYTHON=$(PYTHON) bash scripts/amplifier_study.sh $(KIT) $(LEVEL)
 
 png:
 	@for cell in $(CELLS); do \

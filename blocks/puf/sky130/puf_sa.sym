@@ -1,0 +1,40 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -80 100 -80 {}
+L 4 -100 80 100 80 {}
+L 4 -100 -80 -100 80 {}
+L 4 100 -80 100 80 {}
+L 4 0 -100 0 -80 {}
+L 4 0 80 0 100 {}
+L 4 -120 -40 -100 -40 {}
+L 4 100 -40 120 -40 {}
+L 4 -120 20 -100 20 {}
+L 4 -120 60 -100 60 {}
+L 4 100 20 120 20 {}
+L 4 100 60 120 60 {}
+B 5 -2.5 -102.5 2.5 -97.5 {name=VDD dir=inout}
+B 5 -2.5 97.5 2.5 102.5 {name=VSS dir=inout}
+B 5 -122.5 -42.5 -117.5 -37.5 {name=INL dir=in}
+B 5 117.5 -42.5 122.5 -37.5 {name=INR dir=in}
+B 5 -122.5 17.5 -117.5 22.5 {name=EQ dir=in}
+B 5 -122.5 57.5 -117.5 62.5 {name=SAEN dir=in}
+B 5 117.5 17.5 122.5 22.5 {name=OUT dir=out}
+B 5 117.5 57.5 122.5 62.5 {name=OUTB dir=out}
+T {VDD} 0 -77.5 0 0 0.2 0.2 {hcenter=true}
+T {VSS} 0 62.5 0 0 0.2 0.2 {hcenter=true}
+T {INL} -95 -47.5 0 0 0.2 0.2 {}
+T {INR} 95 -47.5 0 1 0.2 0.2 {}
+T {EQ} -95 12.5 0 0 0.2 0.2 {}
+T {SAEN} -95 52.5 0 0 0.2 0.2 {}
+T {OUT} 95 12.5 0 1 0.2 0.2 {}
+T {OUTB} 95 52.5 0 1 0.2 0.2 {}
+T {@symname} 5 -97.5 0 0 0.2 0.2 {layer=13}
+T {@name} 105 -97.5 0 0 0.2 0.2 {}

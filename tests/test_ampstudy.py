@@ -1,0 +1,164 @@
+# Amplifier study scoring
+
+import math
+
+import numpy as np
+import pytest
+
+from daedal import ampstudy
+from daedal.ampstudy import (AmpStudyError, LIMITS, Study, flip_share, latch_time_constant, parse_at, ratio_rows,
+                             read_log, read_sigma_d, shortest_settled, sigma_d, write_sigma_d)
+
+SIGMAS = {corner: 1e-6 for corner in ampstudy.SIGMA_D_POINTS}
+
+
+# sigma_D
+
+def test_sigma_d_by_hand():
+    # four cells of 1 to 4 uA: sample sigma 1.291 uA; two 8-cell sums halved give 2 sigma
+    assert sigma_d([1e-6, 2e-6, 3e-6, 4e-6]) == pytest.approx(2 * 1.2909944e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("currents", [[1e-6], [1e-6, 0.0], [[1e-6, 2e-6]], []])
+def test_sigma_d_refuses(currents):
+    with pytest.raises(AmpStudyError):
+        sigma_d(currents)
+
+
+def test_sigma_d_table_round_trip(tmp_path):
+    table = {corner: (1.25e-6, 1600, "tt box_nom, 100 seeds") for corner in ampstudy.SIGMA_D_POINTS}
+    path = tmp_path / "sigma.csv"
+    write_sigma_d(table, path, "made for a test")
+    assert read_sigma_d(path) == pytest.approx({corner: 1.25e-6 for corner in table})
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "corner,sigma,cells,runs\ntt,1000,1,x\n",
+    "corner,sigma_d_na,cells,runs\ntt,10OO,1600,x\n",
+    "corner,sigma_d_na,cells,runs\ntt,-5,1600,x\n",
+    "corner,sigma_d_na,cells,runs\ntt,1000,1600,x\n",
+])
+def test_sigma_d_table_refuses(tmp_path, text):
+    path = tmp_path / "sigma.csv"
+    path.write_text(text)
+    with pytest.raises(AmpStudyError):
+        read_sigma_d(path)
+
+
+def test_sigma_d_table_missing(tmp_path):
+    with pytest.raises(AmpStudyError):
+        read_sigma_d(tmp_path / "none.csv")
+
+
+# Ratios and limits
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_ratio_rows_worst_first(order):
+    items = [(("tt", "inner"), 5e-9), (("ss_hot", "beside a dummy"), -40e-9)]
+    figures = dict(items if order == 0 else items[::-1])
+    rows = ratio_rows(figures, SIGMAS, "trip point")
+    assert rows[0][:2] == ("ss_hot", "beside a dummy")
+    assert rows[0][2] == pytest.approx(0.04)
+    assert rows[1][2] == pytest.approx(0.005)
+
+
+def test_ratio_rows_refuses():
+    with pytest.raises(AmpStudyError):
+        ratio_rows({("nocorner", "inner"): 1e-9}, SIGMAS, "trip point")
+    with pytest.raises(AmpStudyError):
+        ratio_rows({("tt", "inner"): math.nan}, SIGMAS, "trip point")
+    with pytest.raises(AmpStudyError):
+        ratio_rows({}, SIGMAS, "trip point")
+
+
+@pytest.mark.parametrize("value, met", [(0.0299, True), (0.0301, False)])
+def test_imbalance_limit(value, met):
+    study = Study(".", SIGMAS)
+    study.add("imbalance_sigma_d", "systematic imbalance", value, "test", "sigma_D")
+    assert study.rows[0][-1] is met
+    assert LIMITS["imbalance_sigma_d"] == ("max", 0.03)
+
+
+# Regeneration
+
+def test_time_constant_by_hand():
+    inputs = [200, 20, 2, -2]
+    times = [1.0 - 0.1 * math.log(abs(value)) for value in inputs]
+    assert latch_time_constant(inputs, times) == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("inputs, times", [
+    ([200, 20], [1.0, 1.2]),
+    ([200, 200, 20], [1.0, 1.0, 1.2]),
+    ([200, 20, 2], [1.0, math.nan, 1.4]),
+    ([200, 20, 0], [1.0, 1.2, 1.4]),
+    ([200, 20, 2], [1.4, 1.2, 1.0]),
+    ([200, 20, 2], [1.0, 1.2]),
+])
+def test_time_constant_refuses(inputs, times):
+    with pytest.raises(AmpStudyError):
+        latch_time_constant(inputs, times)
+
+
+# Back-to-back reads
+
+@pytest.mark.parametrize("counts, answer", [
+    ({0.25e-9: 3, 0.5e-9: 0, 1e-9: 0}, 0.5e-9),
+    ({1e-9: 0, 0.5e-9: 0, 0.25e-9: 3}, 0.5e-9),
+    ({0.25e-9: 0, 0.5e-9: 1, 1e-9: 0}, 1e-9),
+    ({1e-9: 0, 0.25e-9: 0, 0.5e-9: 1}, 1e-9),
+    ({0.25e-9: 0}, 0.25e-9),
+])
+def test_shortest_settled(counts, answer):
+    assert shortest_settled(counts) == answer
+
+
+@pytest.mark.parametrize("counts", [{}, {0.5e-9: 1, 1e-9: 2}, {0.5e-9: -1}, {0.5e-9: 0.5}])
+def test_shortest_settled_refuses(counts):
+    with pytest.raises(AmpStudyError):
+        shortest_settled(counts)
+
+
+# Repeated reads
+
+def test_flip_share_by_hand():
+    # one chip reads 0, 0, 1, 1: four of its six pairs differ; a steady chip adds six pairs that agree
+    assert flip_share([[0, 0, 1, 1], [1, 1, 1, 1]]) == pytest.approx(100 * 4 / 12)
+
+
+@pytest.mark.parametrize("bits", [[[0, 1, 2]], [[0], [1]], [0, 1, 1], [[0, 1], [1]]])
+def test_flip_share_refuses(bits):
+    with pytest.raises((AmpStudyError, ValueError)):
+        flip_share(np.array(bits, dtype=object) if isinstance(bits[0], list) and len(set(map(len, bits))) > 1
+                   else bits)
+
+
+# Logs and run names
+
+def test_read_log(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("Circuit: x\ntrip_inner_na = -1.5e+01\nnoise = 3\n")
+    assert read_log(path, ["trip_inner_na"]) == {"trip_inner_na": -15.0}
+
+
+@pytest.mark.parametrize("text", ["other = 1\n", "trip_inner_na = 1\ntrip_inner_na = 2\n", "trip_inner_na = nan\n"])
+def test_read_log_refuses(tmp_path, text):
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    with pytest.raises(AmpStudyError):
+        read_log(path, ["trip_inner_na"])
+
+
+def test_read_log_missing(tmp_path):
+    with pytest.raises(AmpStudyError):
+        read_log(tmp_path / "run.log", ["x"])
+
+
+def test_parse_at():
+    assert parse_at("ss_cold_teq_0.5n", "teq") == pytest.approx(0.5e-9)
+    assert parse_at("ss_hot_teq_2n_sample_3", "teq") == pytest.approx(2e-9)
+    with pytest.raises(AmpStudyError):
+        parse_at("ss_cold", "teq")
+    with pytest.raises(AmpStudyError):
+        parse_at("ss_cold_teq_2x", "teq")
