@@ -21,7 +21,11 @@ LIMITS = {
     "flip_pct": ("max", 1.0),
     "latch_tau_ns": ("max", 0.3),
     "unsettled_reads": ("max", 0),
+    "bitline_mv": ("max", 100.0),
 }
+
+# Largest sigma over mean of the cells in the cell study (sf, 1.62 V, 125 C), for a column 3 sigma high
+CELL_SPREAD_HIGH = 0.312
 
 # Tile corners and the cell study point that holds each one's cells: cell_mc run, point printed by the bench
 SIGMA_D_POINTS = {
@@ -66,6 +70,39 @@ def ratio_rows(figures, sigmas, what):
     if not rows:
         raise AmpStudyError(f"no {what} figures")
     return sorted(rows, key=lambda row: row[2], reverse=True)
+
+
+def first_crossing(time, value, level, falling=True, start=0.0):
+    """Time of the first crossing of a level after start, by linear interpolation between samples."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or time.ndim != 1 or len(time) < 2:
+        raise AmpStudyError("a waveform needs matching time and value columns")
+    if np.any(np.diff(time) <= 0):
+        raise AmpStudyError("waveform time does not rise")
+    side = value < level if falling else value > level
+    for index in range(1, len(time)):
+        if time[index] <= start or not side[index] or side[index - 1]:
+            continue
+        t0, t1, v0, v1 = time[index - 1], time[index], value[index - 1], value[index]
+        return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    raise AmpStudyError(f"the waveform never crosses {level:g} after {start:g} s")
+
+
+def decision_from_wave(path, supply):
+    """Decision time from a written waveform: sense edge at half the supply to the first output at a tenth."""
+    path = Path(path)
+    if not path.is_file():
+        raise AmpStudyError(f"{path} is missing")
+    try:
+        data = np.loadtxt(path, skiprows=1)
+    except ValueError as error:
+        raise AmpStudyError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != 4:
+        raise AmpStudyError(f"{path} does not hold time, saen, out and outb")
+    time, saen, out, outb = data.T
+    edge = first_crossing(time, saen, supply / 2)
+    low = np.minimum(out, outb)
+    return first_crossing(time, low, supply / 10, start=edge) - edge
 
 
 def latch_time_constant(inputs, times):
@@ -208,12 +245,17 @@ class Study:
         self.rows.append((label, sense, limit, value, where, unit, met))
 
     def score_trip(self, corners=("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf", "fs")):
-        figures = {}
+        figures, levels = {}, {}
         for corner in corners:
             [run] = self.runs("trip", corner)
-            values = read_log(run / "run.log", ["trip_dummy_na", "trip_inner_na"])
+            values = read_log(run / "run.log", ["trip_dummy_na", "trip_inner_na", "bitline_mv"])
             figures[(corner, "beside a dummy")] = values["trip_dummy_na"] * 1e-9
             figures[(corner, "inner")] = values["trip_inner_na"] * 1e-9
+            levels[corner] = values["bitline_mv"]
+        high = 1 + 3 * CELL_SPREAD_HIGH / math.sqrt(COLUMN)
+        corner = max(levels, key=levels.get)
+        self.add("bitline_mv", "bitline before sensing, column 3 sigma high, highest corner", levels[corner] * high,
+                 f"{corner}, {levels[corner]:.3g} mV without mismatch, times {high:.3f}", "mV")
         rows = ratio_rows(figures, self.sigmas, "trip point")
         corner, position, ratio = rows[0]
         self.add("imbalance_sigma_d", "systematic imbalance, worst position", ratio,
@@ -233,6 +275,11 @@ class Study:
             tau = latch_time_constant(inputs, times)
             self.add("latch_tau_ns", f"regeneration time constant, {corner}", tau,
                      f"{len(runs)} inputs from {min(map(abs, inputs)):.3g} to {max(map(abs, inputs)):.3g} nA", "ns")
+            check = decision_from_wave(runs[0] / "decision_wave.txt",
+                                       read_log(runs[0] / "run.log", ["supply"])["supply"])
+            printed = times[0] * 1e-9
+            self.add("decision_check_pct", f"decision time from the waveform against the bench's, {corner}",
+                     100 * (check - printed) / printed, f"{runs[0].name}, {check * 1e9:.4g} ns", "%")
             slowest = max(times)
             self.add("decision_ns", f"decision after the sense edge, smallest input, {corner}", slowest,
                      f"{min(map(abs, inputs)):.3g} nA", "ns")

@@ -158,3 +158,113 @@ Second review
        footer under the whole tile load.
      - The SG13G2 column bench, to come. SG13G2 takes the reverse
        short-channel loop, so the rail is only the fallback.
+
+Sense amplifier review
+----------------------
+
+The amplifier form (linear loads, a static PMOS preamplifier with an output
+equalizer, and a StrongARM latch, in doc/puf/amplifier.md) was reviewed by one
+reviewer who saw only the requirements and the plan, with schematic-level
+decks of its own on the kit's continuous models, ideal current sources for the
+cells and latch sizes of its own choosing. Figures in the case column are the
+reviewer's. The fix column says what was done and the last column names the
+run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A1
+     - The offset (0.64 uA at tt, 0.68 uA at ss_hot over 40 samples) misses
+       sigma_D / 3 when sigma_D is read as a column difference and turned
+       into a bitline voltage with two loads in parallel.
+     - blocker
+     - None needed for the unit: sigma_D is a difference of amplifier input
+       currents, and the reviewer's figures, given as column differences, are
+       0.32 and 0.34 uA at the input. The measured offset is the study's
+       figure against sigma_D at each corner.
+     - The offset bench, 32 samples at tt, ss_cold, ss_hot and ff_cold
+       (doc/puf/amplifier.md, offset).
+   * - A2
+     - The bitline level of 68 to 76 mV in the plan does not follow from the
+       column currents in the requirements (46 mV at tt).
+     - serious
+     - None needed: the requirements quote the column current of an earlier
+       cell (12.3 uA at tt); the drawn cell gives 18.3 uA, and the plan's
+       level comes from extracted columns with both neighbours' loads.
+     - The decision and pair benches print the bitline currents; the noise
+       bench prints the bitline level.
+   * - A3
+     - The cells' own noise alone is about 0.06 sigma_D on a difference, and
+       with the preamplifier's noise two reads differ in about 5 % of bits
+       against the 1 % budget.
+     - blocker
+     - The amplifier budget stays; its own part was cut by the faster
+       preamplifier, and the miss is listed with its figure. The cell's noise
+       is the cell's and is not mended by the amplifier.
+     - The noise bench (.noise of the amplifier with the columns) and the
+       noisereads bench, 16 chips of 64 reads at tt and 125 C.
+   * - A4
+     - Noise sources at the bitlines and latch nodes alone would miss the
+       preamplifier's noise, most of the total.
+     - serious
+     - The latch-node sources are placed at the preamplifier outputs P and Q,
+       which are the latch's inputs, with the preamplifier's own noise.
+     - The noisereads bench and its run without sources (quiet).
+   * - A5
+     - The latch's PMOS pair under the tail and input devices is too slow at
+       ss_cold (about 1.1 ns an e-fold; no decision at 2 nA).
+     - blocker
+     - The latch tail and PMOS cross pair are pfet_01v8_lvt (0.35 um).
+     - The decision bench at ss_cold and ss_hot, 2 nA to 0.2 uA.
+   * - A6
+     - t_act of 6 ns breaks the 4 ns budget of the plan, and with 4 ns the
+       offset grows to about 1.5 sigma_D at ss_hot.
+     - serious
+     - t_act stays 6 ns with a preamplifier three times faster than the
+       reviewed one; the decision row (10 ns) still holds it, and the tile
+       part re-budgets the cycle.
+     - The offset bench at t_act = 6 ns; the read bench of the tile.
+   * - A7
+     - The middle nodes of the series preamplifier loads keep the last read,
+       so the trip moves by 82 nA at ss_hot after an opposite read with
+       t_eq = 1 ns.
+     - serious
+     - An EQ switch between the two middle nodes.
+     - The backtoback bench, 16 samples at ss_cold and ss_hot, t_eq from
+       0.25 to 2 ns.
+   * - A8
+     - A dummy whose outer input carries no current moves the trip of the
+       amplifier beside it by 0.15 to 0.17 sigma_D.
+     - serious
+     - Not fixed in the amplifier: the reviewer's remedy is a half-column
+       replica on the dummy's outer input, which belongs to the tile. The
+       miss is listed with its figure.
+     - The trip bench, beside a dummy and inner, at the seven corners.
+   * - A9
+     - A neighbour held in reset moves an inner trip by about 0.05 sigma_D.
+     - minor
+     - None needed: the dummies are full copies on the same EQ and SAEN.
+     - The kickback bench, with the neighbour forced either way.
+   * - A10
+     - Unequal loads on OUT and OUTB move the trip by up to 0.007 sigma_D.
+     - minor
+     - Each latch node drives one inverter of the same size; the tile loads
+       OUTB like OUT.
+     - The trip bench (equal loads).
+   * - A11
+     - The preamplifier tail is not switched by PEN and draws about 41 uA for
+       the tile while PEN is low.
+     - minor
+     - The tail's gate is a port, PENB, that the tile drives from PEN.
+     - LVS of puf_sa with the PENB port.
+   * - A12
+     - The bitline level was not checked at ff_hot, sf and fs.
+     - minor
+     - The bitline level is printed at every corner of the trip bench.
+     - The trip bench.

@@ -162,3 +162,36 @@ def test_parse_at():
         parse_at("ss_cold", "teq")
     with pytest.raises(AmpStudyError):
         parse_at("ss_cold_teq_2x", "teq")
+
+
+# Waveform crossings
+
+def test_first_crossing_by_hand():
+    time = [0.0, 1.0, 2.0, 3.0]
+    value = [1.8, 1.8, 0.0, 0.0]
+    assert ampstudy.first_crossing(time, value, 0.9) == pytest.approx(1.5)
+    assert ampstudy.first_crossing([0, 1, 2], [0.0, 0.0, 1.8], 0.45, falling=False) == pytest.approx(1.25)
+
+
+@pytest.mark.parametrize("time, value", [([0, 1, 2], [1.8, 1.8, 1.8]), ([0, 2, 1], [1.8, 0, 0]), ([0], [1.8])])
+def test_first_crossing_refuses(time, value):
+    with pytest.raises(AmpStudyError):
+        ampstudy.first_crossing(time, value, 0.9)
+
+
+def test_decision_from_wave(tmp_path):
+    # sense edge at half of 1.8 V at 1.5 ns, OUTB reaches 0.18 V at 2.9 ns
+    path = tmp_path / "decision_wave.txt"
+    rows = ["time v(saen) v(out) v(outb)", "0 1.8 1.8 1.8", "1e-9 1.8 1.8 1.8", "2e-9 0 1.8 1.8",
+            "3e-9 0 1.8 0", "4e-9 0 1.8 0"]
+    path.write_text("\n".join(rows) + "\n")
+    assert ampstudy.decision_from_wave(path, 1.8) == pytest.approx(1.4e-9)
+
+
+def test_decision_from_wave_refuses(tmp_path):
+    path = tmp_path / "decision_wave.txt"
+    path.write_text("time v(saen) v(out)\n0 1.8 1.8\n1e-9 0 0\n")
+    with pytest.raises(AmpStudyError):
+        ampstudy.decision_from_wave(path, 1.8)
+    with pytest.raises(AmpStudyError):
+        ampstudy.decision_from_wave(tmp_path / "none.txt", 1.8)

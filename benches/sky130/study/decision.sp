@@ -39,6 +39,9 @@ meas tran tsense when v(saen)=$&half fall=1
 meas tran tout when low=$&tenth fall=1 from=7n
 let decision_ps = 1e12 * (tout - tsense)
 meas tran outf find v(out) at=11.9n
+set wr_singlescale
+set wr_vecnames
+wrdata decision_wave.txt v(saen) v(out) v(outb)
 let one = 1 * (outf gt half)
 print decision_ps input_na one
 .endc

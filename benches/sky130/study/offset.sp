@@ -34,10 +34,10 @@ meas tran ir find i(vright) at=6.95n
 let columns = 1e9 * (ir - il)
 set columns = "$&columns"
 destroy all
-let low = -6u
-let high = 6u
+let low = -12u
+let high = 12u
 let k = 0
-while k < 14
+while k < 15
   let middle = (low + high)/2
   alterparam step = $&middle
   reset
@@ -60,7 +60,7 @@ meas tran il find i(vleft) at=6.95n
 meas tran ir find i(vright) at=6.95n
 let offset_na = 1e9 * (ir - il)
 let columns_na = $columns
-let bound = abs(middle) lt 5.9u
+let bound = abs(middle) lt 11.9u
 print offset_na columns_na bound
 .endc
 .end

@@ -34,6 +34,13 @@ xd4 vdd 0 bl3 far4 eq saen o4 ob4 puf_sa
 set num_threads=1
 option method=gear
 
+* bitline level before the sense edge with no step
+tran 10p 7n
+meas tran level find v(bl1) at=6.95n
+let level = 1000 * level
+set level = "$&level"
+destroy all
+
 * bisect each amplifier's step until its output flips, then read its input difference there
 foreach position 1 2
   let low = -1u
@@ -81,6 +88,7 @@ let injected_dummy_na = $injected1
 let injected_inner_na = $injected2
 let bitline_dummy_uv = $volts1
 let bitline_inner_uv = $volts2
-print trip_dummy_na trip_inner_na injected_dummy_na injected_inner_na bitline_dummy_uv bitline_inner_uv step_na
+let bitline_mv = $level
+print trip_dummy_na trip_inner_na injected_dummy_na injected_inner_na bitline_dummy_uv bitline_inner_uv bitline_mv step_na
 .endc
 .end
