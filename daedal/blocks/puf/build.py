@@ -9,9 +9,9 @@ import klayout.db as db
 from ...devices import provider
 from ...kits import get_kit
 from ...netlist import read_devices
-from . import cell, column, rowbuf
+from . import amplifier, cell, column, rowbuf
 
-BUILDERS = {"puf_cell": cell, "puf_column": column, "puf_rowbuf": rowbuf}
+BUILDERS = {"puf_cell": cell, "puf_column": column, "puf_rowbuf": rowbuf, "puf_sa": amplifier}
 # netlist that holds each layout's device sizes, where it is not the layout's own
 SIZES_FROM = {"puf_column": "puf_cell"}
 
