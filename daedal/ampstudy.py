@@ -24,8 +24,7 @@ LIMITS = {
     "bitline_mv": ("max", 100.0),
 }
 
-# Largest sigma over mean of the cells in the cell study (sf, 1.62 V, 125 C), for a column 3 sigma high
-CELL_SPREAD_HIGH = 0.312
+
 
 # Tile corners and the cell study point that holds each one's cells: cell_mc run, point printed by the bench
 SIGMA_D_POINTS = {
@@ -39,7 +38,7 @@ SIGMA_D_POINTS = {
     "tt_125": ("tt", "box_lv_hot"),
 }
 
-SIGMA_D_HEADER = "corner,sigma_d_na,cells,runs"
+SIGMA_D_HEADER = "corner,sigma_d_na,mean_cell_na,cells,runs"
 
 
 class AmpStudyError(StudyError):
@@ -153,6 +152,50 @@ def flip_share(bits):
     return 100.0 * float(differing.sum()) / (bits.shape[0] * reads * (reads - 1) / 2)
 
 
+def normal_cdf(values):
+    values = np.asarray(values, float)
+    return 0.5 * (1 + np.vectorize(math.erf)(values / math.sqrt(2)))
+
+
+def noise_from_reads(inputs, ones, reads):
+    """Input-referred noise and trip point from the share of ones in repeated reads at set input differences.
+
+    A maximum-likelihood fit of P(one) = Phi((input - trip) / sigma) on a grid fine enough for 1 % in sigma."""
+    inputs, ones = np.asarray(inputs, float), np.asarray(ones, float)
+    if inputs.shape != ones.shape or inputs.ndim != 1 or len(np.unique(inputs)) < 3:
+        raise AmpStudyError("a noise fit needs at least three different input differences, each with its count")
+    if not isinstance(reads, int) or reads < 2:
+        raise AmpStudyError("a noise fit needs at least two reads at each input")
+    if np.any(ones < 0) or np.any(ones > reads) or np.any(ones != np.round(ones)):
+        raise AmpStudyError("counts of ones must be whole numbers between 0 and the number of reads")
+    if not np.any((ones > 0) & (ones < reads)):
+        raise AmpStudyError("no input difference gave a mixed result, so the noise is not resolved")
+    span = inputs.max() - inputs.min()
+    trips = np.linspace(inputs.min(), inputs.max(), 401)
+    sigmas = span * np.logspace(-3, 1, 929)
+    best = (-math.inf, None, None)
+    for sigma in sigmas:
+        chance = normal_cdf((inputs[None, :] - trips[:, None]) / sigma).clip(1e-12, 1 - 1e-12)
+        likelihood = (ones * np.log(chance) + (reads - ones) * np.log(1 - chance)).sum(axis=1)
+        index = int(np.argmax(likelihood))
+        if likelihood[index] > best[0]:
+            best = (likelihood[index], trips[index], sigma)
+    _, trip, sigma = best
+    if sigma in (sigmas[0], sigmas[-1]):
+        raise AmpStudyError("the noise fit ended at the edge of its range; widen the inputs")
+    return sigma, trip
+
+
+def flip_from_noise(ratio, points=4001):
+    """Share of bits that differ between two reads, for noise of ratio times sigma_D on every read."""
+    if ratio <= 0 or not math.isfinite(ratio):
+        raise AmpStudyError("the noise ratio must be positive")
+    signal = np.linspace(-8, 8, points)
+    weight = np.exp(-signal ** 2 / 2) / math.sqrt(2 * math.pi)
+    one = normal_cdf(signal / ratio)
+    return 100.0 * float(np.sum(weight * 2 * one * (1 - one)) * (signal[1] - signal[0]))
+
+
 # Files
 
 def read_log(path, names):
@@ -179,12 +222,13 @@ def read_log(path, names):
 
 def write_sigma_d(table, path, note):
     lines = [f"# {note}", SIGMA_D_HEADER]
-    lines += [f"{corner},{value * 1e9:.2f},{cells},{runs.replace(',', ';')}" for corner, (value, cells, runs) in table.items()]
+    lines += [f"{corner},{value * 1e9:.2f},{mean * 1e9:.2f},{cells},{runs.replace(',', ';')}"
+              for corner, (value, mean, cells, runs) in table.items()]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def read_sigma_d(path):
-    """sigma_D in amperes for each corner, from the table the cell study scoring wrote."""
+def read_sigma_d(path, field=1):
+    """sigma_D in amperes for each corner (or, with field 2, the mean cell current), from the cell study's table."""
     path = Path(path)
     if not path.is_file():
         raise AmpStudyError(f"{path} is missing; make it with 'python -m daedal.ampstudy sigma-d'")
@@ -194,11 +238,11 @@ def read_sigma_d(path):
     table = {}
     for number, line in enumerate(rows[1:], 2):
         fields = line.split(",")
-        if len(fields) != 4 or not re.fullmatch(NUMBER, fields[1]):
+        if len(fields) != 5 or not all(re.fullmatch(NUMBER, field_) for field_ in fields[1:3]):
             raise AmpStudyError(f"{path}: cannot read {line!r}")
-        value = float(fields[1]) * 1e-9
+        value = float(fields[field]) * 1e-9
         if value <= 0:
-            raise AmpStudyError(f"{path}: sigma_D at {fields[0]} is not positive")
+            raise AmpStudyError(f"{path}: {SIGMA_D_HEADER.split(',')[field]} at {fields[0]} is not positive")
         table[fields[0]] = value
     missing = [corner for corner in SIGMA_D_POINTS if corner not in table]
     if missing:
@@ -213,7 +257,8 @@ def sigma_d_table(cell_mc_folder):
         if len(runs) < 2:
             raise AmpStudyError(f"cell_mc at {run_corner} has no Monte Carlo samples")
         currents = np.concatenate([cell_currents(run / f"{point}.txt") for run in runs])
-        table[corner] = (sigma_d(currents), len(currents), f"{run_corner} {point}, {seed_range(runs)}")
+        table[corner] = (sigma_d(currents), float(np.mean(currents)), len(currents),
+                         f"{run_corner} {point}, {seed_range(runs)}")
     return table
 
 
@@ -230,14 +275,30 @@ def parse_at(name, prefix):
     return float(match.group(1)) * scale[match.group(2)]
 
 
+def sweep_runs(folder, bench, corner):
+    """Every run folder of one bench at one corner, over the swept parameters and samples, in name order."""
+    base = Path(folder) / "spec" / bench
+    if not base.is_dir():
+        raise AmpStudyError(f"no {bench} runs under {base}")
+    runs = sorted(path for path in base.iterdir()
+                  if path.is_dir() and (path.name == corner or path.name.startswith(corner + "_")))
+    if not runs:
+        raise AmpStudyError(f"no {bench} run at {corner} under {base}")
+    return runs
+
+
 class Study:
-    def __init__(self, folder, sigmas):
+    def __init__(self, folder, sigmas, means=None):
         self.folder = Path(folder)
         self.sigmas = sigmas
+        self.means = means or {}
         self.rows = []
 
-    def runs(self, bench, corner):
-        return find_runs(self.folder / bench, bench, corner)
+    def runs(self, bench, corner, out=None):
+        return find_runs(self.folder / (out or bench), bench, corner)
+
+    def sweep(self, bench, corner, out=None):
+        return sweep_runs(self.folder / (out or bench), bench, corner)
 
     def add(self, item, label, value, where, unit):
         sense, limit = LIMITS.get(item, (None, None))
@@ -252,10 +313,17 @@ class Study:
             figures[(corner, "beside a dummy")] = values["trip_dummy_na"] * 1e-9
             figures[(corner, "inner")] = values["trip_inner_na"] * 1e-9
             levels[corner] = values["bitline_mv"]
-        high = 1 + 3 * CELL_SPREAD_HIGH / math.sqrt(COLUMN)
-        corner = max(levels, key=levels.get)
-        self.add("bitline_mv", "bitline before sensing, column 3 sigma high, highest corner", levels[corner] * high,
-                 f"{corner}, {levels[corner]:.3g} mV without mismatch, times {high:.3f}", "mV")
+        # a column 3 sigma high: sigma_D is twice a cell's sigma, and a column's sigma is the cell's times root 8
+        highs = {}
+        for corner, level in levels.items():
+            if corner not in self.means:
+                raise AmpStudyError(f"no mean cell current for corner {corner}")
+            spread = self.sigmas[corner] / 2 / self.means[corner]
+            highs[corner] = (level * (1 + 3 * spread / math.sqrt(COLUMN)), level)
+        corner = max(highs, key=lambda name: highs[name][0])
+        high, level = highs[corner]
+        self.add("bitline_mv", "bitline before sensing, column 3 sigma high, highest corner", high,
+                 f"{corner}, {level:.3g} mV without mismatch", "mV")
         rows = ratio_rows(figures, self.sigmas, "trip point")
         corner, position, ratio = rows[0]
         self.add("imbalance_sigma_d", "systematic imbalance, worst position", ratio,
@@ -266,7 +334,7 @@ class Study:
 
     def score_decision(self, corners=("ss_cold", "ss_hot")):
         for corner in corners:
-            runs = self.runs("decision", corner)
+            runs = self.sweep("decision", corner)
             inputs, times = [], []
             for run in runs:
                 values = read_log(run / "run.log", ["decision_ps", "input_na"])
@@ -286,7 +354,7 @@ class Study:
 
     def score_backtoback(self, corners=("ss_cold", "ss_hot")):
         for corner in corners:
-            runs = self.runs("backtoback", corner)
+            runs = self.sweep("backtoback", corner)
             counts, opposite = {}, 0
             for run in runs:
                 time = parse_at(run.name, "teq")
@@ -340,12 +408,26 @@ class Study:
                                   ("latch_source_na", "latch input noise source", "nA")):
             self.add(name, f"{label}, tt, 125 C", values[name], "rms, 1 MHz to 100 GHz", unit)
 
-    def flip_pct(self, bench):
-        runs = self.runs(bench, "tt")
+    def flip_pct(self, out):
+        runs = self.runs("noisereads", "tt", out=out)
         if len(runs) < 2:
             raise AmpStudyError(f"{bench} has no Monte Carlo samples")
         shares = [read_log(run / "run.log", ["flip_pairs_pct"])["flip_pairs_pct"] for run in runs]
         return float(np.mean(shares)), runs
+
+    def score_noisefit(self):
+        runs = self.sweep("noisereads", "tt", out="noisefit")
+        inputs, ones, reads = [], [], 64
+        for run in runs:
+            values = read_log(run / "run.log", ["ones_pct"])
+            inputs.append(parse_at(run.name, "di"))
+            ones.append(round(values["ones_pct"] * reads / 100))
+        sigma, trip = noise_from_reads(inputs, ones, reads)
+        ratio = sigma / self.sigmas["tt_125"]
+        self.add("noise_sigma_d", "input-referred noise over sigma_D from repeated reads, tt, 125 C", ratio,
+                 f"{sigma * 1e9:.3g} nA rms, {len(runs)} input differences of {reads} reads", "sigma_D")
+        self.add("flip_pct", "bits that differ between two reads of one chip, from that noise", flip_from_noise(ratio),
+                 "sigma_D of tt at 125 C and 1.62 V", "%")
 
     def score_noisereads(self):
         share, runs = self.flip_pct("noisereads")
@@ -366,7 +448,7 @@ def main(argv=None):
     score = commands.add_parser("score", help="score the amplifier runs")
     score.add_argument("folder", help="the amplifier study folder")
     score.add_argument("--sigma-d", required=True, help="the sigma_D table")
-    score.add_argument("--parts", default="trip,decision,kickback,noise,offset,backtoback,noisereads")
+    score.add_argument("--parts", default="trip,decision,kickback,noise,noisefit,offset,backtoback,noisereads")
     score.add_argument("--report")
     score.add_argument("--title")
     score.add_argument("--note")
@@ -376,7 +458,7 @@ def main(argv=None):
             write_sigma_d(sigma_d_table(Path(args.folder) / "cell_mc"), args.out, args.note)
             print(Path(args.out).read_text(), end="")
             return 0
-        study = Study(args.folder, read_sigma_d(args.sigma_d))
+        study = Study(args.folder, read_sigma_d(args.sigma_d), read_sigma_d(args.sigma_d, field=2))
         for part in args.parts.split(","):
             getattr(study, f"score_{part}")()
     except (StudyError, ValueError) as error:

@@ -261,8 +261,11 @@ run that covers it.
      - The preamplifier tail is not switched by PEN and draws about 41 uA for
        the tile while PEN is low.
      - minor
-     - The tail's gate is a port, PENB, that the tile drives from PEN.
-     - LVS of puf_sa with the PENB port.
+     - Not fixed in the amplifier: its tail's gate is on VSS, so the ten
+       amplifiers draw their preamplifier current (about 5 uA each at tt)
+       whenever VDD is up. A PEN-driven gate needs a port that the tile part
+       adds with the PEN driver.
+     - None yet; the tile part measures the supply current with PEN low.
    * - A12
      - The bitline level was not checked at ff_hot, sf and fs.
      - minor

@@ -50,11 +50,15 @@ source_of() {
 }
 bitline=$(source_of bitline_source_na) || { echo "amplifier study: $log lacks bitline_source_na" >&2; exit 1; }
 latch=$(source_of latch_source_na) || { echo "amplifier study: $log lacks latch_source_na" >&2; exit 1; }
+bitline=$(printf '%.4g' "$bitline")
+latch=$(printf '%.4g' "$latch")
 echo "amplifier study: noise sources $bitline nA at the bitlines and $latch nA at the latch inputs"
 
 # under mismatch
 sim offset offset --corner tt,ss_cold,ss_hot,ff_cold --samples 32
 sim backtoback backtoback --corner ss_cold,ss_hot --samples 16 --at teq=0.25n,0.5n,1n,2n
+sim noisefit noisereads --corner tt --at temp=125 --at "inbitline=${bitline}n" --at "inlatch=${latch}n" \
+    --at di=-120n,-60n,-30n,0,30n,60n,120n
 sim noisereads noisereads --corner tt --at temp=125 --samples 16 --at "inbitline=${bitline}n" --at "inlatch=${latch}n"
 sim quiet noisereads --corner tt --at temp=125 --samples 16 --at inbitline=0 --at inlatch=0
 

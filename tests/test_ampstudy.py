@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from daedal import ampstudy
+from daedal.cellstudy import StudyError
 from daedal.ampstudy import (AmpStudyError, LIMITS, Study, flip_share, latch_time_constant, parse_at, ratio_rows,
                              read_log, read_sigma_d, shortest_settled, sigma_d, write_sigma_d)
 
@@ -26,18 +27,20 @@ def test_sigma_d_refuses(currents):
 
 
 def test_sigma_d_table_round_trip(tmp_path):
-    table = {corner: (1.25e-6, 1600, "tt box_nom, 100 seeds") for corner in ampstudy.SIGMA_D_POINTS}
+    table = {corner: (1.25e-6, 2.5e-6, 1600, "tt box_nom, 100 seeds") for corner in ampstudy.SIGMA_D_POINTS}
     path = tmp_path / "sigma.csv"
     write_sigma_d(table, path, "made for a test")
     assert read_sigma_d(path) == pytest.approx({corner: 1.25e-6 for corner in table})
+    assert read_sigma_d(path, field=2) == pytest.approx({corner: 2.5e-6 for corner in table})
 
 
 @pytest.mark.parametrize("text", [
     "",
-    "corner,sigma,cells,runs\ntt,1000,1,x\n",
-    "corner,sigma_d_na,cells,runs\ntt,10OO,1600,x\n",
-    "corner,sigma_d_na,cells,runs\ntt,-5,1600,x\n",
-    "corner,sigma_d_na,cells,runs\ntt,1000,1600,x\n",
+    "corner,sigma,mean_cell_na,cells,runs\ntt,1000,2000,1,x\n",
+    "corner,sigma_d_na,mean_cell_na,cells,runs\ntt,10OO,2000,1600,x\n",
+    "corner,sigma_d_na,mean_cell_na,cells,runs\ntt,-5,2000,1600,x\n",
+    "corner,sigma_d_na,mean_cell_na,cells,runs\ntt,1000,2000,1600,x\n",
+    "corner,sigma_d_na,mean_cell_na,cells,runs\ntt,1000,1600,x\n",
 ])
 def test_sigma_d_table_refuses(tmp_path, text):
     path = tmp_path / "sigma.csv"
@@ -195,3 +198,77 @@ def test_decision_from_wave_refuses(tmp_path):
         ampstudy.decision_from_wave(path, 1.8)
     with pytest.raises(AmpStudyError):
         ampstudy.decision_from_wave(tmp_path / "none.txt", 1.8)
+
+
+# Noise from repeated reads
+
+def test_noise_fit_recovers_a_known_noise():
+    # counts drawn from 40 nA of noise about a trip point at -10 nA
+    rng = np.random.default_rng(1)
+    inputs = np.array([-120, -60, -30, 0, 30, 60, 120]) * 1e-9
+    chance = ampstudy.normal_cdf((inputs + 10e-9) / 40e-9)
+    ones = rng.binomial(400, chance)
+    sigma, trip = ampstudy.noise_from_reads(inputs, ones, 400)
+    assert sigma == pytest.approx(40e-9, rel=0.15)
+    assert trip == pytest.approx(-10e-9, abs=6e-9)
+
+
+@pytest.mark.parametrize("inputs, ones, reads", [
+    ([-1e-8, 0, 1e-8], [0, 64, 64], 64),
+    ([-1e-8, 1e-8], [10, 50], 64),
+    ([-1e-8, 0, 1e-8], [0, 70, 64], 64),
+    ([-1e-8, 0, 1e-8], [0, 32.5, 64], 64),
+    ([-1e-8, 0, 1e-8], [0, 32, 64], 1),
+])
+def test_noise_fit_refuses(inputs, ones, reads):
+    with pytest.raises(AmpStudyError):
+        ampstudy.noise_from_reads(inputs, ones, reads)
+
+
+def test_flip_from_noise_closed_form():
+    # small noise: 0.45 times the ratio; 0.18 gives about 8 %, as the second review worked out
+    assert ampstudy.flip_from_noise(0.02) == pytest.approx(0.45 * 2, rel=0.02)
+    assert ampstudy.flip_from_noise(0.18) == pytest.approx(7.9, abs=0.3)
+    with pytest.raises(AmpStudyError):
+        ampstudy.flip_from_noise(0)
+
+
+def test_sweep_runs(tmp_path):
+    base = tmp_path / "spec" / "decision"
+    for name in ("ss_cold_di_2n", "ss_cold_di_20n", "ss_hot_di_2n", "ss_coldish"):
+        (base / name).mkdir(parents=True)
+    names = [path.name for path in ampstudy.sweep_runs(tmp_path, "decision", "ss_cold")]
+    assert names == ["ss_cold_di_20n", "ss_cold_di_2n"]
+    with pytest.raises(AmpStudyError):
+        ampstudy.sweep_runs(tmp_path, "decision", "tt")
+    with pytest.raises(AmpStudyError):
+        ampstudy.sweep_runs(tmp_path, "trip", "tt")
+
+
+# Trip scoring on made-up runs
+
+def write_trip_runs(folder, levels, dummy=-20.0):
+    for corner, level in levels.items():
+        run = folder / "trip" / "spec" / "trip" / corner
+        run.mkdir(parents=True)
+        run.joinpath("run.log").write_text(f"trip_dummy_na = {dummy}\ntrip_inner_na = 0.1\nbitline_mv = {level}\n")
+
+
+def test_score_trip_by_hand(tmp_path):
+    corners = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf", "fs")
+    write_trip_runs(tmp_path, {corner: (90.0 if corner == "fs" else 60.0) for corner in corners})
+    means = {corner: 2.5e-6 for corner in ampstudy.SIGMA_D_POINTS}
+    study = Study(tmp_path, SIGMAS, means)
+    study.score_trip()
+    rows = {row[0]: row for row in study.rows}
+    # cells 0.5 uA over 2.5 uA: a column 3 sigma high carries 1 + 3 x 0.2 / root 8 = 1.212 times the mean
+    level = rows["bitline before sensing, column 3 sigma high, highest corner"]
+    assert level[3] == pytest.approx(90 * 1.21213, rel=1e-4)
+    assert level[-1] is False
+    assert rows["systematic imbalance, worst position"][3] == pytest.approx(0.02)
+
+
+def test_score_trip_missing_corner(tmp_path):
+    write_trip_runs(tmp_path, {"tt": 60.0})
+    with pytest.raises(StudyError):
+        Study(tmp_path, SIGMAS, {}).score_trip()

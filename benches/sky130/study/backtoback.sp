@@ -1,7 +1,7 @@
 PUF amplifier read after a read that left it in the opposite state
 
 * supply; two reads of one challenge, the second after the equalization time teq
-.param teq=1n force=2u
+.param teq=1n force=10u
 .param second={10n + teq}
 .csparam teq_c={teq}
 .csparam second_c={second}

@@ -1,7 +1,7 @@
-PUF amplifier read 64 times with noise at the bitlines and the latch inputs
+PUF amplifier read 64 times with noise at the bitlines and the latch inputs, at a set input difference
 
 * supply; a read every 10 ns, challenge edge at 4 ns, sense edge on each multiple of 10 ns
-.param reads=64 inbitline=70n inlatch=16n
+.param reads=64 inbitline=70n inlatch=16n di=0
 .csparam reads_c={reads}
 vdd vdd 0 {vdd}
 veq eq 0 pulse({vdd} 0 4.5n 50p 50p 7.5n 10n)
@@ -11,6 +11,9 @@ vrow row 0 pulse(0 {vdd} 4n 50p 50p 7n 10n)
 * two columns, rows 0 to 7 on
 xcol0 vdd 0 0 bl0 row row row row row row row row 0 0 0 0 0 0 0 0 puf_column
 xcol1 vdd 0 0 bl1 row row row row row row row row 0 0 0 0 0 0 0 0 puf_column
+
+* twice the wanted difference into the right bitline, as half of it goes to the right dummy
+idiff vdd bl1 {2*di}
 
 * noise held for one read: a new value on every sense edge
 inl vdd bl0 dc 0 trnoise({inbitline} 10n 0 0)

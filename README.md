@@ -6,13 +6,15 @@ Every cell is drawn twice: as an xschem schematic with the kit's symbols, and as
 
 ## Status
 
-The SKY130 current cell and column are drawn and pass DRC, LVS and extraction, and the column meets the current_change row at all seven corners. The sense amplifier, the row buffer, the tile and the other benches of the specification are still to come, and every open item is a row of `signoff/pending`.
+The SKY130 current cell, column, sense amplifier and row buffer are drawn and pass DRC, LVS and extraction, and the column meets the current_change row at all seven corners. The tile and the benches of the tile's rows are still to come, and every open item is a row of `signoff/pending`.
 
 | cell | schematic | layout | drc, lvs, pex |
 |---|---|---|---|
 | puf_cell | `blocks/puf/sky130/puf_cell.sch` | `daedal/blocks/puf/cell.py` | pass |
 | puf_column | `blocks/puf/sky130/puf_column.sch` | `daedal/blocks/puf/column.py` | pass |
-| puf_sa, puf_rowbuf, puf_tile | not drawn | not drawn | pending |
+| puf_sa | `blocks/puf/sky130/puf_sa.sch` | `daedal/blocks/puf/amplifier.py` | pass |
+| puf_rowbuf | `blocks/puf/sky130/puf_rowbuf.sch` | `daedal/blocks/puf/rowbuf.py` | pass |
+| puf_tile | not drawn | not drawn | pending |
 
 ![puf_cell layout](doc/images/puf_cell.png)
 
@@ -24,6 +26,10 @@ The current cell is a self-biased threshold-difference loop. M1 (nfet_01v8, 0.42
 | VLOOP | inout | loop ground, switched to VSS by the tile's PEN footer |
 | ROW | input | row enable from the row buffer, active high |
 | BL | inout | bitline, summed over the column |
+
+The sense amplifier puf_sa compares two neighbouring bitlines. Each input has its own linear load, a static PMOS preamplifier turns the bitline difference into a difference at the inputs of a StrongARM latch, and one inverter on each latch node gives OUT and OUTB. OUT is 1 when the right bitline (INR) carries the larger current. The preamplifier's input pair and the latch pairs are common-centroid rows with dummies, the right half is the mirror image of the left, and the amplifier's PMOS sit in one n-well that only its own n-tap guard ring ties to VDD. Its ports are VDD, VSS, INL, INR, EQ (high: discharge the inputs and equalize), SAEN (low: fire the latch) and OUT, OUTB. The row buffer puf_rowbuf is two inverters, one cell row tall, that drive the row switches of 9 columns. `doc/puf/amplifier.md` describes both, with the amplifier's read timing and figures.
+
+![puf_sa layout](doc/images/puf_sa.png)
 
 A column stacks 16 cells, mirrored in pairs so that neighbours share a supply rail, inside an n-tap ring tied to every VDD rail. The bitline, the loop ground and both supplies run through the column as second-metal straps, and the 16 row lines cross it in first metal. The pictures in `doc/images/` are made from the built GDS by `scripts/layout_png.py` (`make png`).
 
@@ -50,6 +56,7 @@ make views KIT=sky130 # the netlists and layouts of one kit, into build/sky130/
 make test             # pytest, every view, and signoff for each kit
 make png              # redraw doc/images from the built layouts
 make study KIT=sky130 # the cell study, outside CI, into build/study/sky130/
+make amplifier-study KIT=sky130 # the amplifier study, outside CI
 ```
 
 `make` installs the package `daedal` into a virtual environment in `build/venv`, which sees the system's klayout module. Netlists go to `build/KIT/netlist/`, layouts to `build/KIT/gds/`, and the devices that Magic generates are kept in `build/KIT/devices/`, one file for each distinct size. `make test` is the command that CI runs (`.ci/run`), and it fails when pytest or a sign-off run fails.
@@ -59,6 +66,10 @@ xschem needs `$HOME/.xschem`, which `scripts/netlist.sh` creates when it is miss
 ## Cell study
 
 `make study KIT=sky130` runs the study benches in `benches/sky130/study/` through `signoff sim`, on the extracted cell and on the sizing candidates in `benches/sky130/study/candidates/` (schematic level), and scores them with `python -m daedal.cellstudy`. It takes about 15 minutes on 8 cores and writes `doc/puf/cell_study_sky130_results.md`, a table of every item of the cell table with its figure and verdict. The benches are listed in `signoff/puf_sky130.toml`, but no row of the specification uses them, so `signoff run` does not run them.
+
+## Amplifier study
+
+`make amplifier-study KIT=sky130` runs the amplifier benches of `benches/sky130/study/` (trip, decision, kickback, offset, backtoback, noise, noisereads) through `signoff sim` on the extracted amplifier and columns and scores them with `python -m daedal.ampstudy`. It takes about an hour on 8 cores and writes `doc/puf/amplifier_sky130_results.md`. sigma_D at each corner comes from `doc/puf/sigma_d_sky130.csv`, which `python -m daedal.ampstudy sigma-d build/study/sky130` writes from the cell study's runs. The pair bench of the specification (`benches/sky130/pair.sp`) is run by `signoff run`.
 
 | bench | what it measures |
 |---|---|
@@ -75,11 +86,12 @@ xschem needs `$HOME/.xschem`, which `scripts/netlist.sh` creates when it is miss
 |---|---|
 | `daedal.kits` | the kit object: layers, the design rules that the primitives use with the kit's rule names, and the supply |
 | `daedal.devices` | MOS devices from Magic's generators, checked against the kit's minimum sizes before Magic runs |
-| `daedal.primitives` | via stacks, straps, tap strips, guard rings and current mirrors with optional dummies |
+| `daedal.primitives` | via stacks, straps, tap strips, guard rings, current mirrors with optional dummies, matched rows of devices in a letter pattern (interdigitated or common-centroid) with dummies, and cross-coupled pairs |
 | `daedal.route` | straight and L-shaped wires, and paths that change layer through via stacks |
 | `daedal.netlist` | device sizes read from an xschem netlist |
 | `daedal.blocks.puf` | the PUF cells, built only from the modules above |
 | `daedal.cellstudy` | the figures of the cell study, read from the study runs |
+| `daedal.ampstudy` | the figures of the amplifier study, and sigma_D from the cell study |
 
 A primitive takes the kit object and its sizes and returns a cell with named pins. Pins are labels on metal in the cell's own top level, because LVS reads only top-level labels.
 
