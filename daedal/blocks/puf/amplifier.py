@@ -16,9 +16,12 @@ SINGLES = {
 }
 MIRRORED = {"M1": "M2", "M3": "M4", "M8": "M10", "M9": "M11", "M20": "M21", "M22": "M23", "M24": "M26",
             "M25": "M27"}
-# devices A and B, polarity and gate side of each matched row; it holds the two fingers of A and of B as ABBA
-ROWS = {"input": ("M6", "M7", "p", "top"), "stage": ("M14", "M15", "p", "top"),
-        "cross_p": ("M16", "M17", "p", "bottom"), "cross_n": ("M18", "M19", "n", "top")}
+# devices A and B, polarity, gate side and finger order of each matched row, a dummy at each end.
+# The latch rows are AABB, B the mirror image of A. In an ABBA latch row one net of each mirror pair takes the
+# outer strips and its partner the inner ones, and their unequal wiring loads decided the extracted latch
+# against a 0.2 uA input. Over these few microns that matters far more than cancelling a gradient.
+ROWS = {"input": ("M6", "M7", "p", "top", "ABBA"), "stage": ("M14", "M15", "p", "top", "AABB"),
+        "cross_p": ("M16", "M17", "p", "bottom", "AABB"), "cross_n": ("M18", "M19", "n", "top", "AABB")}
 CORE = ("diff", "poly", "li", "met1")
 
 RAIL = 0.6
@@ -49,7 +52,7 @@ NPC_SPACE = 0.27
 def specs(kit, sizes):
     """The device of every single slot and every row, checked against the netlist's sizes."""
     expected = set(SINGLES) | set(MIRRORED.values())
-    for first, second, _, _ in ROWS.values():
+    for first, second, *_ in ROWS.values():
         expected |= {first, second}
     missing = sorted(expected - set(sizes), key=lambda name: int(name[1:]))
     if missing:
@@ -79,7 +82,7 @@ def specs(kit, sizes):
             if sizes[partner] != sizes[name]:
                 raise PrimitiveError(f"puf_sa layout draws {partner} as the mirror image of {name}, so both need "
                                      f"one size; the netlist has {sizes[name][1:]} and {sizes[partner][1:]}")
-    for row, (first, second, polarity, gate) in ROWS.items():
+    for row, (first, second, polarity, gate, pattern) in ROWS.items():
         kind = kind_of(first, polarity)
         kind_of(second, polarity)
         _, w, l, nf = sizes[first]
@@ -88,7 +91,7 @@ def specs(kit, sizes):
                                  f"size; the netlist has {sizes[first][1:]} and {sizes[second][1:]}")
         if nf != 2:
             raise PrimitiveError(f"puf_sa layout draws {first} and {second} as two single-finger halves each "
-                                 f"(ABBA); the netlist has nf={nf}")
+                                 f"({pattern}); the netlist has nf={nf}")
         drawn[row] = Mos(kind, round(w / nf, 6), l, 1, gate)
     return drawn
 
@@ -229,7 +232,7 @@ class _Amplifier:
         return placed
 
     def make_row(self, key, pitch=None):
-        return matched_array(self.kit, self.layout, self.devices, self.drawn[key], "ABBA", 1, pitch,
+        return matched_array(self.kit, self.layout, self.devices, self.drawn[key], ROWS[key][4], 1, pitch,
                              name=f"{self.name}_{key}")
 
     def row_x(self, array):
@@ -244,22 +247,6 @@ class _Amplifier:
         if ROWS[key][2] == "p":
             self.interior.append((ROWS[key][0], row.core(self.kit)))
         return row
-
-    def landings(self, xs, y):
-        """Vias from first to second metal along one bar, with close pads of the net joined."""
-        pad = self.pad("met1", "met2", "met1", vertical=False)
-        cut = self.kit.vias["via"]
-        pitch = self.kit.rule(cut.size) + self.kit.rule(cut.space)
-        xs = sorted({round(x, 6) for x in xs})
-        kept = [xs[0]]
-        for x in xs[1:]:
-            if x - kept[-1] >= pitch - 1e-9:
-                kept.append(x)
-        for x in kept:
-            self.via(x, y, "met1", "met2", vertical=False)
-        for left, right in zip(xs, xs[1:]):
-            if right - left - pad.width() < self.space:
-                self.hbar("met1", left, right, y, pad.height())
 
     def join_npc(self, first, second):
         """Fill the gap between the nitride openings of two neighbouring gate contacts."""
@@ -282,14 +269,38 @@ class _Amplifier:
         return max(abs(array.pins[f"{role}_gate"][0][1].center().x - middle) for role in ("A0", "A1")) \
             + max(pad.width(), array.pins["A0_gate"][0][1].width()) / 2
 
-    def gate_tracks(self, row, upper_y, lower_y):
-        """Gate columns of a row, all up to the upper track, A landing on it and B on the lower one."""
+    def crossing_half(self):
+        """Half width of the first-metal jumper where two tracks cross at the centre line."""
+        pad = self.pad("met1", "met2", "met2", vertical=False)
+        step = self.kit.snap_up(self.kit.rule("met2.width") / 2 + self.space + pad.width() / 2)
+        return step + self.pad("met1", "met2", "met1", vertical=False).width() / 2
+
+    def crossing(self, upper_y, lower_y, upper_end, lower_end):
+        """Two second-metal tracks that swap heights at the centre line, each the mirror image of the other.
+
+        The net of the upper track on the left goes on along the lower track on the right through a first-metal
+        jumper, and the net of the lower track on the left jogs up in second metal. upper_end and lower_end are
+        the outer ends of the two tracks on the left."""
+        c, space = self.centre, self.space
+        jog = self.kit.rule("met2.width")
         pad = self.pad("met1", "met2", "met1", vertical=False)
-        for role in ("A0", "B0", "B1", "A1"):
-            pin = row.gate(role)
-            self.rect("met1", box(pin.left, pin.bottom, pin.right, upper_y + pad.height() / 2))
-        for role, y in (("A0", upper_y), ("A1", upper_y), ("B0", lower_y), ("B1", lower_y)):
-            self.via(row.gate(role).center().x, y, "met1", "met2", vertical=False)
+        step = self.kit.snap_up(jog / 2 + space + self.pad("met1", "met2", "met2", vertical=False).width() / 2)
+        if upper_y - lower_y < BAR + space - 1e-9:
+            raise PrimitiveError("the crossing tracks are closer than one bar and a space")
+
+        # draw the net that jogs up at the centre line
+        self.hbar("met2", lower_end, c + jog / 2, lower_y, BAR)
+        self.vbar("met2", c, lower_y, upper_y, jog)
+        self.hbar("met2", c - jog / 2, 2 * c - upper_end, upper_y, BAR)
+
+        # draw the net that jumps under it
+        self.hbar("met2", upper_end, c - step, upper_y, BAR)
+        self.hbar("met2", c + step, 2 * c - lower_end, lower_y, BAR)
+        self.via(c - step, upper_y, "met1", "met2", vertical=False)
+        self.via(c + step, lower_y, "met1", "met2", vertical=False)
+        self.hbar("met1", c - step, c + pad.height() / 2, upper_y, pad.height())
+        self.vbar("met1", c, lower_y, upper_y, pad.height())
+        self.hbar("met1", c - pad.height() / 2, c + step, lower_y, pad.height())
 
     def ring_landing(self, x, y, vertical):
         self.via(x, y, "li", "met1", vertical=vertical)
@@ -313,10 +324,16 @@ class _Amplifier:
         self.ring_left = up(inset + self.well_ring + RING_TAP)
         self.ring_right = self.width - self.ring_left
 
-        # draw the rows; both cross pairs take one pitch so that their gates line up
+        # draw the rows; both cross pairs take one pitch so that their gates line up, wide enough for the
+        # x and y tracks to cross between the two inner gate columns
         self.arrays = {key: self.make_row(key) for key in ("input", "stage")}
-        pitch = max(self.make_row(key).pitch for key in ("cross_p", "cross_n"))
+        narrow = [self.make_row(key) for key in ("cross_p", "cross_n")]
+        column = max(min(array.pins["A0_gate"][0][1].width() for array in narrow),
+                     self.pad("met1", "met2", "met1").width()) / 2
+        pitch = up(max(max(array.pitch for array in narrow),
+                       2 * (self.crossing_half() + kit.rule("met1.space") + column)))
         self.arrays.update({key: self.make_row(key, pitch) for key in ("cross_p", "cross_n")})
+        self.track_step = up(BAR / 2 + space + max(BAR, self.pad("met1", "met2", "met2").height()) / 2)
 
         # keep the centre line for the VSS and SAEN drops, with the p and q trunks beside them
         half3 = max(self.pad("met1", "met3", "met3").width(), TRUNK) / 2
@@ -326,6 +343,11 @@ class _Amplifier:
 
         # bring INL and INR down just outside the input pair's gate tracks
         self.inlet = up(self.track_reach(self.arrays["input"]) + LINE / 2 + space + MARGIN)
+
+        # run p and q over the input pair midway between an INL and an INR finger, where both gates are equally
+        # near; over the centre or over a dummy one input would couple more than the other
+        offsets = self.arrays["input"].offsets
+        self.feed = kit.snap((offsets[0] + offsets[-1]) / 2 - (offsets[1] + offsets[2]) / 2)
 
     def inputs(self):
         kit, c, space = self.kit, self.centre, self.space
@@ -378,7 +400,7 @@ class _Amplifier:
                                  f"{width:g} um width")
         self.vbar("met1", c, eq_y, equaliser.gate.top - OVERLAP, equaliser.gate.width())
 
-        # join p from M8 and M12, and drop it onto the p trunk
+        # join p from M8 and M12, and take it out on third metal to the p trunk
         bar1 = max(BAR, self.pad("met1", "met3", "met1").height())
         p_y = snap(min(upper.diff.bottom, equaliser.diff.bottom) - space - bar1 / 2)
         self.hbar("met1", upper.right.left, equaliser.left.right, p_y, bar1, both=True)
@@ -388,6 +410,7 @@ class _Amplifier:
         if not upper.right.left + landing <= c - self.trunk <= equaliser.left.right - landing:
             raise PrimitiveError("the p trunk does not land on the bar between M8 and M12")
         self.via(c - self.trunk, p_y, "met1", "met3", both=True)
+        self.hbar("met3", c - self.feed - TRUNK / 2, c - self.trunk, p_y, TRUNK, both=True)
 
         # place the lower loads under M8, and join their sources on the VSS bar
         vss_y = snap(p_y - bar1 - space)
@@ -399,8 +422,8 @@ class _Amplifier:
         self.rect("met1", box(min(upper.left.left, lower.left.left), lower.left.top,
                               max(upper.left.right, lower.left.right), upper.left.bottom), both=True)
 
-        # take the VSS bar up to the rail and down to the M5 gate
-        self.via(c, vss_y, "met1", "met3")
+        # take the VSS bar up to the rail
+        self.via(c, vss_y, "met1", "met2")
         self.vbar("met2", c, vss_y, -RAIL / 2, LINE)
         self.via(c, -RAIL / 2, "met1", "met2")
 
@@ -413,10 +436,10 @@ class _Amplifier:
         self.part.pins["VDD"] = [("met1", rail)]
         self.rect("met1", box(lower.gate.left, rail.top - OVERLAP, lower.gate.right, lower.gate.bottom + OVERLAP),
                   both=True)
-        x = self.ring_left + LANDING_STEP / 2
-        while x <= self.ring_right - LANDING_STEP / 2 + 1e-9:
+        count = int((self.ring_right - self.ring_left) / LANDING_STEP + 1e-9)
+        for index in range(count):
+            x = c + (index - (count - 1) / 2) * LANDING_STEP
             self.ring_landing(snap(x), ring_top - RING_TAP / 2, vertical=False)
-            x += LANDING_STEP
 
         # run VDD up the outer side of the loads to the M8 and M1 gates
         tie_x = snap(min(upper.left.left, lower.left.left) - space - TIE / 2)
@@ -444,23 +467,33 @@ class _Amplifier:
         lower_y = snap(upper_y - max(BAR, via_h.height()) - space)
         gate_top = lower_y - via_h.height() / 2 - space
         row = self.put_row("input", array, snap(gate_top - array.pins["A0_gate"][0][1].top))
-        self.gate_tracks(row, upper_y, lower_y)
 
-        # bring INL and INR down from the top edge onto their tracks, the two tracks mirror images
+        # raise each gate on a narrow column to its own track, INL on the upper track left of the centre line
+        # and on the lower one right of it, INR the other way round
+        for role, y in (("A0", upper_y), ("B0", lower_y), ("B1", upper_y), ("A1", lower_y)):
+            pin = row.gate(role)
+            x = pin.center().x
+            self.rect("met1", box(x - via_h.width() / 2, pin.bottom, x + via_h.width() / 2,
+                                  y + via_h.height() / 2))
+            self.via(x, y, "met1", "met2", vertical=False)
         reach = self.track_reach(array)
-        self.hbar("met2", c - self.inlet, c + reach, upper_y, BAR)
-        self.hbar("met2", c - reach, c + self.inlet, lower_y, BAR)
-        trunk = self.vbar("met2", c - self.inlet, 0, lower_y - BAR / 2, LINE, both=True)
+        if row.gate("B1").center().x - via_h.width() / 2 - space < c + self.crossing_half() - 1e-9:
+            raise PrimitiveError("the INL and INR tracks cannot cross between the M7 gates")
+        self.crossing(upper_y, lower_y, c - self.inlet, c - reach)
+
+        # bring INL and INR down from the top edge onto the upper tracks
+        trunk = self.vbar("met2", c - self.inlet, 0, upper_y - BAR / 2, LINE, both=True)
         for net, area in (("INL", trunk), ("INR", self.mirror(trunk))):
             label(self.cell, kit, "met2", net, db.DPoint(area.center().x, -LINE))
             self.part.pins[net] = [("met2", area)]
 
-        # join p, q and t across the row inside its diffusion. The sources t face the dummies, so that p and q
-        # each lie between a source strip and the other drain; the t bar runs between the p and q bars.
-        low = row.diff.bottom
+        # join p, t and q on three bars across the middle of the fingers. The sources t face the dummies, so
+        # that p and q each lie between a source strip and the other drain; all three bars reach the outer t
+        # strips, so p and q cross the same gates.
+        mid = row.diff.center().y
         if row.diff.height() < 4 * INPUT_BAR_PITCH:
             raise PrimitiveError("the M6 and M7 fingers are too short for the three bars across their row")
-        q_y, t_y, p_y = (snap(low + step * INPUT_BAR_PITCH) for step in (1, 2, 3))
+        p_y, t_y, q_y = (snap(mid + step * INPUT_BAR_PITCH) for step in (1, 0, -1))
         drain_p = [row.strip("A0", "right").center().x, row.strip("A1", "left").center().x]
         drain_q = [row.strip("B0", "left").center().x, row.strip("B1", "right").center().x]
         tail_left = [row.strip("A0", "left"), row.strip("B0", "right")]
@@ -470,12 +503,11 @@ class _Amplifier:
             for x in xs:
                 self.via(x, y, "met1", "met2")
         track = max(BAR, self.pad("met2", "met3", "met2").height(), self.pad("met1", "met2", "met2").height())
-        reach = max(abs(x - c) for x in drain_p + drain_q) + h12
-        for y in (p_y, q_y):
-            self.hbar("met2", c - reach, c + reach, y, track)
-        self.hbar("met2", min(tail) - h12, max(tail) + h12, t_y, BAR)
-        self.via(c - self.trunk, p_y, "met2", "met3")
-        self.via(c + self.trunk, q_y, "met2", "met3")
+        for y, height in ((p_y, track), (t_y, BAR), (q_y, track)):
+            self.hbar("met2", min(tail) - h12, max(tail) + h12, y, height)
+        self.via(c - self.feed, p_y, "met2", "met3")
+        self.via(c + self.feed, q_y, "met2", "met3")
+        low = row.diff.bottom
 
         # place the preamplifier tail under the row, its drain on the t bar
         m5 = self.device("M5")
@@ -498,10 +530,10 @@ class _Amplifier:
         for tie in ties:
             self.rect("met1", box(tie.left, left_y, tie.right, tie.bottom + OVERLAP))
 
-        # drop VSS onto the M5 gate
+        # feed VSS to the M5 gate from the straps on both edges, so that no VSS line runs over the input pair
         gate_y = tail_device.gate.center().y
-        self.via(c, gate_y, "met1", "met3")
-        self.vbar("met3", c, self.vss_y, gate_y, TRUNK)
+        self.via(c, gate_y, "met1", "met2")
+        self.hbar("met2", EDGE_STRAP[0], c, gate_y, BAR, both=True)
 
         # draw the second VDD line across the ring, for M13 and the latch input dummies
         pad13 = self.pad("met1", "met3", "met1")
@@ -528,54 +560,48 @@ class _Amplifier:
             raise PrimitiveError("M13 is too narrow for the s bar over its SAEN stack; use a wider M13")
         self.via(tail.right.center().x, drain_y, "met1", "met2")
 
-        # place the latch input pair under its p and q gate tracks, the trunks landing on them
+        # place the latch input pair under the p and q tracks, the gates of each half joined on first metal
         array = self.arrays["stage"]
         track = max(BAR, self.pad("met2", "met3", "met2").height())
-        upper_y = snap(min(tail.gate.bottom, saen_y - pad13.height() / 2, saen_y - saen_pad.height() / 2)
-                       - space - track / 2)
-        lower_y = snap(upper_y - track - space)
-        gate_top = lower_y - track / 2 - space
-        row = self.put_row("stage", array, snap(gate_top - array.pins["A0_gate"][0][1].top))
-        self.gate_tracks(row, upper_y, lower_y)
-        reach = self.track_reach(array)
-        for y in (upper_y, lower_y):
-            self.hbar("met2", c - reach, c + reach, y, track)
-        self.via(c - self.trunk, upper_y, "met2", "met3")
-        self.via(c + self.trunk, lower_y, "met2", "met3")
-        self.vbar("met3", c - self.trunk, self.p_y, lower_y, TRUNK, both=True)
+        gate_y = snap(min(tail.gate.bottom, saen_y - pad13.height() / 2, saen_y - saen_pad.height() / 2)
+                      - space - track / 2)
+        row = self.put_row("stage", array, snap(gate_y - track / 2 - space - array.pins["A0_gate"][0][1].top))
+        outer, inner = row.gate("A0"), row.gate("A1")
+        middle = snap((outer.center().x + inner.center().x) / 2)
+        self.rect("met1", box(outer.left, outer.bottom, inner.right, outer.top), both=True)
+        self.vbar("met1", middle, outer.top - OVERLAP, gate_y + pad12.height() / 2, pad12.width(), both=True)
+        self.via(middle, gate_y, "met1", "met2", both=True)
+        self.hbar("met2", c - self.feed, middle + h12, gate_y, track, both=True)
+        self.via(c - self.feed, gate_y, "met2", "met3", both=True)
+        self.vbar("met3", c - self.feed, self.p_y, gate_y, TRUNK, both=True)
 
-        # join s across the row and bring it up both sides of the tracks to the M13 drain
-        riser = up(reach + LINE / 2 + space + MARGIN)
+        # join s across the row and bring it up to the M13 drain on two risers beside the SAEN stack
+        riser = up(saen_pad.width() / 2 + space + LINE / 2)
+        if middle + h12 + space > c - riser - LINE / 2 + 1e-9:
+            raise PrimitiveError("the p track runs into the s riser over the M14 row")
         self.hbar("met2", c - riser - LINE / 2, c + riser + LINE / 2, drain_y, BAR)
         s_y = snap(row.diff.center().y)
-        common = [row.strip("A0", "left"), row.strip("B0", "right"), row.strip("B1", "left"),
-                  row.strip("A1", "right")]
+        common = [row.strip("A0", "left"), row.strip("A1", "right"), row.strip("B0", "left"),
+                  row.strip("B1", "right")]
         for strip in common:
             self.via(strip.center().x, s_y, "met1", "met2", vertical=False)
         half = self.pad("met1", "met2", "met2", vertical=False).width() / 2
-        self.hbar("met2", min(common[0].center().x - half, c - riser - LINE / 2),
-                  max(common[-1].center().x + half, c + riser + LINE / 2), s_y, BAR)
+        self.hbar("met2", common[0].center().x - half, common[-1].center().x + half, s_y, BAR)
         self.vbar("met2", c - riser, drain_y, s_y, LINE, both=True)
         for tie in row.ties():
             self.rect("met1", box(tie.left, tie.top - OVERLAP, tie.right, self.vdd_y))
 
-        # place the PMOS cross pair under four bars for a, b, x and y
+        # place the PMOS cross pair under a first-metal bar that joins the a strips of both rows
         a_y = snap(row.diff.bottom - space - BAR / 2)
-        b_y = snap(a_y - BAR - space)
-        x_y = snap(b_y - BAR - space)
-        y_y = snap(x_y - BAR - space)
         cross = self.arrays["cross_p"]
-        pair = self.put_row("cross_p", cross, snap(y_y - BAR / 2 - cross.device.diff.top - OVERLAP))
-        upper_a = [row.strip("A0", "right"), row.strip("A1", "left")]
-        upper_b = [row.strip("B0", "left"), row.strip("B1", "right")]
-        lower_a = [pair.strip("A0", "left"), pair.strip("A1", "right")]
-        lower_x = [pair.strip("A0", "right"), pair.strip("A1", "left")]
-        lower_y = [pair.strip("B0", "left"), pair.strip("B1", "right")]
-        lower_b = [pair.strip("B0", "right"), pair.strip("B1", "left")]
-        for strips, y in ((upper_a + lower_a, a_y), (upper_b + lower_b, b_y), (lower_x, x_y), (lower_y, y_y)):
-            for strip in strips:
-                self.extend(strip, y)
-            self.landings([strip.center().x for strip in strips], y)
+        pair = self.put_row("cross_p", cross, snap(a_y - BAR / 2 - space - cross.device.diff.top))
+        joined = [row.strip("A0", "right"), row.strip("A1", "left"), pair.strip("A0", "right"),
+                  pair.strip("A1", "left")]
+        for strip in joined:
+            self.extend(strip, a_y, both=True)
+        a_bar = self.hbar("met1", min(s.left for s in joined), max(s.right for s in joined), a_y, BAR, both=True)
+        a_x = snap(a_bar.center().x)
+        self.via(a_x, a_y, "met1", "met2", vertical=False, both=True)
 
         # place the inverter PMOS outside the x trunk, and the OUT and a trunks outside it
         m24 = self.device("M24")
@@ -587,13 +613,13 @@ class _Amplifier:
         u_out = inverter.left.center().x - c
         u_a = snap(u_out - h12 - space - LINE / 2 - MARGIN)
 
-        # draw the a and b bars, and the x and y bars, each pair as mirror images
-        reach = max(abs(strip.center().x - c) for strip in upper_a + lower_a) + h12
-        self.hbar("met2", c + u_a, c + reach, a_y, BAR)
-        self.hbar("met2", c - reach, c - u_a, b_y, BAR)
-        reach = max(abs(strip.center().x - c) for strip in lower_x + lower_y) + h12
-        self.hbar("met2", c + u_x, c + reach, x_y, BAR)
-        self.hbar("met2", c - reach, c - u_x, y_y, BAR)
+        # take a out to its trunk between the rows, and x through the cross pair's diffusion to the x trunk
+        self.hbar("met2", c + u_a, a_x + h12, a_y, BAR, both=True)
+        x_y = snap(pair.diff.center().y)
+        drains = [pair.strip("A0", "left"), pair.strip("A1", "right")]
+        for strip in drains:
+            self.via(strip.center().x, x_y, "met1", "met2", both=True)
+        self.hbar("met2", c + u_x, drains[-1].center().x + h12, x_y, BAR, both=True)
 
         # wire the inverter: source to the dummy and VDD, gate to the x trunk, drain to OUT
         tie = pair.ties()[0]
@@ -602,7 +628,8 @@ class _Amplifier:
         self.hbar("met1", inverter.gate.left, c + u_x + pad12.width() / 2, gate_y, inverter.gate.height(),
                   both=True)
         self.via(c + u_x, gate_y, "met1", "met2", both=True)
-        out_y = snap(inverter.diff.center().y)
+        # land OUT low on the drain strip, clear of the a bar above it
+        out_y = snap(inverter.diff.center().y - 0.1)
         self.via(inverter.left.center().x, out_y, "met1", "met2", both=True)
         vdd_y = snap(max(inverter.diff.top, pair.diff.top) + space + BAR / 2)
         self.extend(inverter.right, vdd_y + BAR / 2, both=True)
@@ -628,24 +655,27 @@ class _Amplifier:
         core = _extent(kit, array.device, CORE)
         y = snap(min(well_bottom - kit.rule("nwell.space_ndiff") - array.device.diff.top,
                      inner_bottom - RING_TAP - RING_CLEARANCE + OVERLAP - core.top))
-        gx_y = snap(min(pair.gate(role).bottom for role in ("A0", "B0")) - RING_CLEARANCE)
-        gy_y = snap(gx_y - BAR - space)
+        # keep the x and y tracks under the ring, because the jumper where they cross must not lie on its tap
+        jumper = self.pad("met1", "met2", "met1", vertical=False).height() / 2
+        upper_y = snap(min(min(pair.gate(role).bottom for role in ("A0", "B0")) - RING_CLEARANCE,
+                           inner_bottom - RING_TAP - space - jumper))
+        lower_y = snap(upper_y - self.track_step)
         pin_top = max(array.pins[f"{role}_gate"][0][1].top for role in ("A0", "B0"))
-        row = self.put_row("cross_n", array, min(y, snap(gy_y - pad12.height() / 2 - OVERLAP - pin_top)))
+        row = self.put_row("cross_n", array, min(y, snap(lower_y - pad12.height() / 2 - OVERLAP - pin_top)))
 
-        # wire each NMOS gate straight up to the PMOS gate above it, x and y gates on two bars
-        for role in ("A0", "B0", "B1", "A1"):
+        # wire each NMOS gate straight up to the PMOS gate above it
+        roles = ("A0", "A1", "B0", "B1")
+        for role in roles:
             upper, lower = pair.gate(role), row.gate(role)
             self.rect("met1", box(max(upper.left, lower.left), lower.top - OVERLAP, min(upper.right, lower.right),
                                   upper.bottom + OVERLAP))
-        columns = {role: pair.gate(role).center().x for role in ("A0", "B0", "B1", "A1")}
-        reach = max(abs(x - c) for x in columns.values()) + h12
-        for x in (columns["B0"], columns["B1"]):
-            self.via(x, gx_y, "met1", "met2", vertical=False)
-        for x in (columns["A0"], columns["A1"]):
-            self.via(x, gy_y, "met1", "met2", vertical=False)
-        self.hbar("met2", c + self.u_x, c + reach, gx_y, BAR)
-        self.hbar("met2", c - reach, c - self.u_x, gy_y, BAR)
+
+        # land every gate column on the lower track; x runs from its trunk on the upper track and crosses to
+        # the lower one at the centre line, y is its mirror image
+        columns = [pair.gate(role).center().x for role in roles]
+        for x in columns:
+            self.via(x, lower_y, "met1", "met2")
+        self.crossing(upper_y, lower_y, c + self.u_x, c - max(abs(x - c) for x in columns) - h12)
 
         # place the reset switches of x and a beside the row, gates on one line to the SAEN stack
         m22, m20 = self.device("M22"), self.device("M20")
@@ -669,27 +699,19 @@ class _Amplifier:
         self.part.pins["SAEN"] = [("met3", line)]
         self.vbar("met3", c, gate_y, self.saen_top, TRUNK)
 
-        # join the x drains and the y drains on two bars, mirror images of each other
+        # join the x drains on a bar through the row's diffusion out to M22 and the x trunk, y as its mirror
         dx_y = snap(row.diff.center().y)
-        dy_y = snap(row.diff.bottom - space - BAR / 2)
-        x_strips = [row.strip("A0", "left"), row.strip("A1", "right")]
-        y_strips = [row.strip("B0", "right"), row.strip("B1", "left")]
-        ground = [row.strip("A0", "right"), row.strip("B0", "left"), row.strip("B1", "right"),
-                  row.strip("A1", "left")]
-        for strip in x_strips:
-            self.via(strip.center().x, dx_y, "met1", "met2")
-        for strip in y_strips:
-            self.extend(strip, dy_y - BAR / 2)
-            self.via(strip.center().x, dy_y, "met1", "met2", vertical=False)
-        reach = max(abs(strip.center().x - c) for strip in x_strips + y_strips) + h12
-        self.hbar("met2", c + self.u_x, c + reach, dx_y, BAR)
-        self.hbar("met2", c - reach, c - self.u_x, dy_y, BAR)
+        drains = [row.strip("A0", "right"), row.strip("A1", "left")]
+        ground = [row.strip("A0", "left"), row.strip("A1", "right"), row.strip("B0", "left"),
+                  row.strip("B1", "right")]
+        for strip in drains:
+            self.via(strip.center().x, dx_y, "met1", "met2", both=True)
         self.via(switch_x.right.center().x, dx_y, "met1", "met2", both=True)
-        self.hbar("met2", switch_x.right.center().x, c + self.u_x, dx_y, BAR, both=True)
+        self.hbar("met2", switch_x.right.center().x, drains[-1].center().x + h12, dx_y, BAR, both=True)
         self.via(switch_a.right.center().x, dx_y, "met1", "met2", both=True)
 
         # join the switch sources and the row's dummies on a VSS bar
-        vss_y = snap(min(dy_y - BAR - space, min(s.diff.bottom for s in (switch_x, switch_a)) - space - BAR / 2))
+        vss_y = snap(min(s.diff.bottom for s in (row, switch_x, switch_a)) - space - BAR / 2)
         self.hbar("met1", switch_a.left.left, 2 * c - switch_a.left.left, vss_y, BAR)
         for strip in (switch_x.left, switch_a.left):
             self.extend(strip, vss_y, both=True)
