@@ -430,9 +430,10 @@ class Study:
                  "sigma_D of tt at 125 C and 1.62 V", "%")
 
     def score_noisereads(self):
+        # few chips lie near their threshold, so this count is a check of the sources, not the figure of the budget
         share, runs = self.flip_pct("noisereads")
-        self.add("flip_pct", "bits that differ between two reads of one chip, with noise", share,
-                 f"tt, 125 C, {seed_range(runs)}", "%")
+        self.add("chip_flip_pct", "bits that differ between two reads of one chip, with noise, counted on chips", share,
+                 f"tt, 125 C, {seed_range(runs)}, 64 reads each", "%")
         quiet, runs = self.flip_pct("quiet")
         self.add("quiet_flip_pct", "bits that differ between two reads of one chip, without noise", quiet,
                  f"tt, 125 C, {seed_range(runs)}", "%")

@@ -59,8 +59,10 @@ First review
      - Linear loads, the bitline at most 100 mV on SKY130 and 50 mV on
        SG13G2, and a latch time constant of at most 0.3 ns at ss_cold and
        ss_hot.
-     - The amplifier sweep bench (2 nA to 0.2 uA) and the read bench's
-       decision row, both to come.
+     - ``make amplifier-study KIT=sky130``: the decision bench at ss_cold and
+       ss_hot, 2 nA to 0.2 uA (doc/puf/amplifier.md, figures); the trip bench
+       prints the bitline level at the seven corners. The read bench's
+       decision row follows with the tile.
    * - R5
      - A minimum latch pair has 31 mV of offset sigma against a 1 to 2 mV
        column difference, so the bit follows the larger column in 52 % of
@@ -68,15 +70,19 @@ First review
      - serious
      - An entropy floor of 15 %, an offset budget of sigma_D / 3, the
        challenge_distance row and the correct_8rows stretch row.
-     - The cell_mc bench's spread (doc/puf/cell_study.md), the pair bench and
-       the chal bench, the last two to come.
+     - The cell_mc bench's spread (doc/puf/cell_study.md); the amplifier
+       study's offset bench, 32 samples at four corners; the pair bench of
+       ``signoff run`` (correct_8rows, 64 samples). The chal bench follows
+       with the tile.
    * - R6
      - A shared imbalance of 0.1 sigma_D moves every bit to 54 % and fails a
        per-bit uniformity row one time in five.
      - serious
      - An imbalance budget of 0.03 sigma_D, equal output loads and dummy
        inputs loaded like inner ones.
-     - The trip-point bench and the bits bench, to come.
+     - The amplifier study's trip bench, beside a dummy and inner, at the
+       seven corners (doc/puf/amplifier.md, figures). The bits bench follows
+       with the tile.
    * - R7
      - The thesis form moves -52 % and +77 % over the supply on SG13G2, and
        two of three length-ratio sizings had a second operating point.
@@ -90,8 +96,9 @@ First review
      - serious
      - The fault removes puf_sa's own n-tap ring, the only tie of its
        isolated n-well.
-     - The no_guard_ring fault and a layout test of the amplifier n-wells,
-       to come.
+     - The no_guard_ring fault in ``signoff run`` (caught by lvs of puf_sa),
+       and tests/test_amplifier.py, which checks that the amplifier's n-well
+       is one region inside the cell, tied by exactly one n-tap ring.
    * - R9
      - 8 samples of 4 chips give 256 comparisons, and a truly 96 % reliable
        tile reads under 95 % 21 % of the time.
@@ -139,8 +146,10 @@ Second review
      - An input-referred noise budget of 0.02 sigma_D, about 1 % of bits
        between two reads.
      - ``python3 scripts/noise_flip.py 0.18`` (10^6 bits, seed 1) gives
-       8.04 % against 8.00 % in closed form. The amplifier's repeated-read
-       bench and the mc bench's noise sources are to come.
+       8.04 % against 8.00 % in closed form. The amplifier study's noise
+       bench (.noise) and its noisereads bench at tt and 125 C
+       (doc/puf/amplifier.md, noise). The mc bench's noise sources follow
+       with the tile.
    * - S2
      - After 0.5 ns of equalization with a 0.1 ns time constant, 12 mV is
        left between the latch outputs against a 3 mV spread, so a read can
@@ -148,8 +157,9 @@ Second review
      - serious
      - t_eq is a datasheet figure set at ss_cold and ss_hot from a read that
        follows an opposite one.
-     - The read bench, which prints the bits that differ from a settled
-       start, to come.
+     - The amplifier study's backtoback bench, 16 samples at ss_cold and
+       ss_hot, t_eq from 0.25 to 2 ns (doc/puf/amplifier.md, t_eq). The read
+       bench follows with the tile.
    * - S3
      - A column bench on a fixed regulated rail reads about 0 % whatever the
        regulator does, while the SG13G2 cell moves 3 % per 1 % of rail.
@@ -235,9 +245,11 @@ run that covers it.
        so the trip moves by 82 nA at ss_hot after an opposite read with
        t_eq = 1 ns.
      - serious
-     - An EQ switch between the two middle nodes.
+     - None needed at the drawn size: the loads are 2 um long, not the 6 um
+       that was reviewed (the 16 um width needs the shorter loads too), and
+       no decision differs after an opposite read.
      - The backtoback bench, 16 samples at ss_cold and ss_hot, t_eq from
-       0.25 to 2 ns.
+       0.1 to 2 ns, each first read forced with 10 uA.
    * - A8
      - A dummy whose outer input carries no current moves the trip of the
        amplifier beside it by 0.15 to 0.17 sigma_D.

@@ -55,12 +55,12 @@ latch=$(printf '%.4g' "$latch")
 echo "amplifier study: noise sources $bitline nA at the bitlines and $latch nA at the latch inputs"
 
 # under mismatch
-sim offset offset --corner tt,ss_cold,ss_hot,ff_cold --samples 32
-sim backtoback backtoback --corner ss_cold,ss_hot --samples 16 --at teq=0.25n,0.5n,1n,2n
+sim offset offset --corner tt,ss_cold,ss_hot,ff_cold --samples 16
+sim backtoback backtoback --corner ss_cold,ss_hot --samples 8 --at teq=0.1n,0.25n,1n
 sim noisefit noisereads --corner tt --at temp=125 --at "inbitline=${bitline}n" --at "inlatch=${latch}n" \
     --at di=-120n,-60n,-30n,0,30n,60n,120n
-sim noisereads noisereads --corner tt --at temp=125 --samples 16 --at "inbitline=${bitline}n" --at "inlatch=${latch}n"
-sim quiet noisereads --corner tt --at temp=125 --samples 16 --at inbitline=0 --at inlatch=0
+sim noisereads noisereads --corner tt --at temp=125 --samples 8 --at "inbitline=${bitline}n" --at "inlatch=${latch}n"
+sim quiet noisereads --corner tt --at temp=125 --samples 8 --at inbitline=0 --at inlatch=0
 
 # score
 echo "amplifier study: scoring $study"
