@@ -69,7 +69,7 @@ xschem needs `$HOME/.xschem`, which `scripts/netlist.sh` creates when it is miss
 
 ## Amplifier study
 
-`make amplifier-study KIT=sky130` runs the amplifier benches of `benches/sky130/study/` (trip, decision, kickback, offset, backtoback, noise, noisereads) through `signoff sim` on the extracted amplifier and columns and scores them with `python -m daedal.ampstudy`. It takes about an hour on 8 cores and writes `doc/puf/amplifier_sky130_results.md`. sigma_D at each corner comes from `doc/puf/sigma_d_sky130.csv`, which `python -m daedal.ampstudy sigma-d build/study/sky130` writes from the cell study's runs. The pair bench of the specification (`benches/sky130/pair.sp`) is run by `signoff run`.
+`make amplifier-study KIT=sky130` runs the amplifier benches of `benches/sky130/study/` (trip, decision, kickback, offset, backtoback, noise, noisereads) through `signoff sim` on the extracted amplifier and columns and scores them with `python -m daedal.ampstudy`. It takes about an hour on 6 cores and writes `doc/puf/amplifier_sky130_results.md`. sigma_D at each corner comes from `doc/puf/sigma_d_sky130.csv`, which `python -m daedal.ampstudy sigma-d build/study/sky130` writes from the cell study's runs. The pair bench of the specification (`benches/sky130/pair.sp`) is run by `signoff run`.
 
 | bench | what it measures |
 |---|---|

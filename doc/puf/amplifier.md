@@ -1,0 +1,114 @@
+# SKY130 sense amplifier and row buffer
+
+The sense amplifier puf_sa sits between two neighbouring bitlines and decides which carries the larger current. Each of its inputs has its own linear load, an nfet_01v8 with its gate on VDD, so a bitline shared by two amplifiers sees two loads in parallel and splits its current evenly between them. The bitline voltage that the loads develop drives a static PMOS preamplifier, whose outputs P and Q are the inputs of a StrongARM latch with a PMOS input pair. The latch is the only part that switches, and its kick lands on the preamplifier outputs, so the bitlines see neither a turn-on kick nor the latch's regeneration. Two inverters, one on each latch node, give OUT and OUTB, and both latch nodes carry the same load.
+
+The preamplifier is biased all the time, because a gate that forms its channel at the sense edge kicks its bitline by more than the 100 mV that a SKY130 bitline may carry. While EQ is high, a switch shorts P to Q, so the preamplifier's own offset and the memory of the last read start from zero at the same moment as the signal.
+
+| port | direction | meaning |
+|---|---|---|
+| INL, INR | input | left and right bitline |
+| EQ | input | active high: discharge the inputs and equalize the preamplifier |
+| SAEN | input | active low: fire the latch; high resets it |
+| OUT | output | 1 when INR carries the larger current; high while the latch is reset |
+| OUTB | output | the complement; high while the latch is reset |
+| VDD, VSS | supply | 1.8 V |
+
+| device | type | W/L (um) | role |
+|---|---|---|---|
+| M1, M2 | nfet_01v8 | 0.84/1.5 | input loads, gate on VDD |
+| M3, M4 | nfet_01v8 | 1/0.15 | input discharge, gate on EQ |
+| M5 | pfet_01v8 | 1.26/2.5 | preamplifier tail, gate on VSS |
+| M6, M7 | pfet_01v8 | 16/1, two fingers | preamplifier input pair |
+| M8 to M11 | nfet_01v8 | 0.42/2, two in series on each side | preamplifier loads, gate on VDD |
+| M12 | nfet_01v8 | 0.42/0.15 | equalizer of P and Q, gate on EQ |
+| M13 | pfet_01v8_lvt | 2/0.35 | latch tail, gate on SAEN |
+| M14, M15 | pfet_01v8 | 4/0.5, two fingers | latch input pair |
+| M16, M17 | pfet_01v8_lvt | 1/0.35, two fingers | latch PMOS cross pair |
+| M18, M19 | nfet_01v8 | 0.84/0.3, two fingers | latch NMOS cross pair |
+| M20 to M23 | nfet_01v8 | 0.42/0.15 | latch reset, gate on SAEN |
+| M24 to M27 | pfet_01v8 0.84/0.15, nfet_01v8 0.42/0.15 | | output inverters |
+
+The layout draws the preamplifier input pair as a common-centroid row (ABBA halves) with a shorted dummy at each end, and the three latch pairs as mirror-symmetric rows (AABB, B the mirror image of A) with dummies. Every right-hand device is the mirror image of its left-hand partner. The latch rows gave up the common centroid because an ABBA latch row puts one net of each pair on the outer strips and its partner on the inner ones: the first extracted layout coupled b to x with 0.60 fF and a to y with 0.10 fF, and b's swing decided the latch whatever its input. The cell is 16.0 by 29.9 um. Every PMOS sits in one n-well that stays 0.635 um inside the cell and is tied to VDD only by the amplifier's own n-tap guard ring. The tile places the amplifiers in two staggered rows under the columns, because one amplifier is wider than a column.
+
+## Read timing
+
+| phase | EQ | SAEN | challenge | length |
+|---|---|---|---|---|
+| discharge and equalize | 1 | 1 | 0 | t_eq |
+| activate | 1 for the first 0.5 ns, then 0 | 1 | on | t_act = 6 ns |
+| sense | 0 | 0 | on | until the outputs settle |
+| release | 0 | 0 | 0 | the latch keeps the response |
+
+EQ falls 0.5 ns after the challenge edge, so that the charge that each enabled cell's output node holds while its row is off goes into the discharge switches and not onto the bitline. SAEN falls 6 ns after the challenge edge. The bitline settles with a time constant of about 1.3 ns, but the preamplifier output settles more slowly, and a shorter t_act lets the history of the bitline's first nanoseconds reach the latch as offset.
+
+## Figures
+
+The figures come from the amplifier study on the extracted cells (`doc/puf/amplifier_sky130_results.md`, the runs of `scripts/amplifier_study.sh sky130` at the commit that adds this section), with the schematic-level study beside them (`doc/puf/amplifier_sky130_results_schematic.md`, more samples). sigma_D is the spread of the current difference at an amplifier's inputs from the cell study: 1.09 uA at tt, 0.71 uA at ss_hot, 0.81 uA at tt and 125 C.
+
+| item | budget | extracted | schematic |
+|---|---|---|---|
+| random offset over sigma_D | at most 1/3 | 0.36 (tt), 0.46 (ss_cold), 0.33 (ss_hot), 0.38 (ff_cold); 16 samples each | 0.29, 0.31, 0.27, 0.31; 32 samples each |
+| systematic imbalance, inner amplifier | at most 0.03 sigma_D | 0.011 (ss_cold), worst of seven corners | 0.0002 |
+| systematic imbalance, beside a dummy | at most 0.03 sigma_D | 0.17 (ss_hot); 0.14 at ff_hot, 0.11 at fs, 0.06 at tt | 0.15 (ss_hot) |
+| trip shift by the neighbour's decision | at most 0.03 sigma_D | 0.013 (tt), 0.007 (ss_cold), 0.057 (ss_hot) | 0.005, 0.002, 0.047 |
+| regeneration time constant | at most 0.3 ns | 0.10 ns (ss_cold), 0.15 ns (ss_hot) | 0.07, 0.08 ns |
+| decision after the sense edge, 2 nA | | 2.3 ns (ss_cold), 2.5 ns (ss_hot, 1 nA) | 1.4 ns |
+| input-referred noise, tt and 125 C | at most 0.02 sigma_D | 0.043 from repeated reads (35 nA rms); 0.046 from .noise | 0.065; 0.057 |
+| bits that differ between two reads | at most 1 % | 1.95 % | 2.9 % |
+| shortest t_eq with no differing decision | | 0.1 ns, the shortest tried, at ss_cold and ss_hot (8 samples each) | 0.25 ns, the shortest tried (16 samples) |
+| bitline before sensing, column 3 sigma high | at most 100 mV | 113 mV at fs (93 mV without mismatch); 80 mV or less at the other corners without mismatch | 116 mV at fs |
+
+The decision time measured from the written waveform by `daedal.ampstudy` agrees with the bench's own measure to 0.0001 %. The trip measurement was checked once by hand: with an extra load of one twentieth of the input load's W/L inside the right ammeter (`tests/cases/trip_planted.sp`, tt, schematic), the amplifier trips at 481 nA against 464 nA by hand (0.05 of the 9.28 uA in the left input). The noise of the latch input was checked once against 4kT gamma g_m over the node's bandwidth: at tt and 125 C the preamplifier output sees 63 uS of input-pair g_m on each side, 84.7 kOhm and a 107 MHz pole, which gives 1.41 mV rms for gamma of 0.5 and 1.59 mV for 2/3, against 1.37 mV from .noise (schematic).
+
+### Misses
+
+- Noise (review case S1): two reads of one chip differ in about 2 % of bits against the 1 % budget. The cells' own loop noise alone is about 0.04 sigma_D on a difference at tt and 125 C, flat to about 50 MHz, so no amplifier reaches 1 % within a 10 ns read at this cell current. The repeated-read bench on 8 mismatch chips of 64 reads counted no flip, because few chips lie near their threshold; the share above is therefore taken from the noise that the same bench resolves at set input differences.
+- Offset: 0.36 to 0.46 sigma_D at three of four corners on the extracted amplifier (16 samples, about 18 % uncertainty on each), against 0.27 to 0.31 at schematic level. The wiring of the preamplifier outputs and the latch adds capacitance that slows the preamplifier, and a slower preamplifier weighs the input pair's mismatch more than the signal at the sense edge.
+- Systematic imbalance beside a dummy: up to 0.17 sigma_D. A dummy's outer input carries no column, so its preamplifier sits far from balance and the edge bitline's first nanoseconds differ from an inner one's (review case A8). The remedy, a bitline-like drive of the dummies' outer inputs, belongs to the tile.
+- Bitline level at fs with a column 3 sigma high: 113 mV. A lower load resistance would cost the offset budget, which is already missed.
+- The latch couplings of the extracted layout agree with their mirror partners within 0.04 fF except VDD to x against VDD to y (1.366 against 1.324 fF), and the INL and INR pin shapes are not mirror images; both are listed misses of `tests/test_amplifier.py`.
+
+## Forms that were tried
+
+The form was settled by probe decks at schematic level, with two extracted columns and a dummy amplifier on each side, through `signoff sim`. The probe decks are not kept in the repository, so the figures in this section are records of those runs and no bench of the project reproduces them.
+
+| form | what was measured | why it was dropped or changed |
+|---|---|---|
+| PMOS-input StrongARM with its gates on the bitlines, loads 0.84/1.0 | the bitline rose by 90 mV (8/1 inputs) to 130 mV (8/2) when the latch fired, from about 50 to 70 mV | the input channel forms at the sense edge, and two amplifiers kick every bitline, far past the 100 mV a bitline may carry |
+| the same latch behind sampling switches on SAEN, with 150 fF hold capacitors | the bitline moved under 2 mV, but the floating gates rose by about 0.2 V and the offset stayed near 1.3 uA of bitline current with 32/2 inputs | a floating gate shares its own channel charge with the hold capacitor, which divides the signal at the input pair and leaves the latch's offset referred to the input with a gain below one |
+| static preamplifier into a latching NMOS load and an NMOS StrongARM | P and Q parted by 8 mV in 7 ns at ss_hot | a 5 uA preamplifier cannot regenerate a load of matched 4/2 devices in time |
+| static preamplifier (5 uA) and a PMOS StrongARM, all pfet_01v8 | decision 2.1 ns at 0.2 uA and none within 5 ns at 2 nA at ss_cold (time constant 0.73 ns) | three PMOS in series are slow at 1.62 V and -40 C, so the latch tail and cross pair became pfet_01v8_lvt (0.07 ns); an all-lvt latch lost 7 to 10 points of correct8_pct to offset |
+| the same with the preamplifier at one, two and three times the current | beside a dummy the trip moved by -117 to -130 nA (three latch variants), -57 nA and -20 nA at tt | the slower the preamplifier, the more of the bitline's first nanoseconds it remembers at the sense edge; three times the current was kept |
+
+The preamplifier's own offset was cut by the EQ switch between P and Q and by a t_act of 6 ns: at 4 ns, and without the switch, the preamplifier's output has not caught up with the bitlines, and the offset of the input pair counts more than the signal.
+
+## Running the study
+
+You run the amplifier study with `make amplifier-study KIT=sky130`, or on the schematic with `make amplifier-study KIT=sky130 LEVEL=--schematic`. It runs the benches of `benches/sky130/study/` named below through `signoff sim` and writes the table of figures to `doc/puf/amplifier_sky130_results.md`, which is generated. The benches hold two or four extracted columns with 8 rows on, the amplifier and a dummy amplifier on each side, and measure currents with ammeters at the amplifier's inputs. sigma_D at each corner is read from `doc/puf/sigma_d_sky130.csv`, which `python -m daedal.ampstudy sigma-d` writes from the cell study's Monte Carlo runs.
+
+| bench | runs | what it gives |
+|---|---|---|
+| trip | seven corners, no mismatch | the input difference at which the amplifier beside a dummy and an inner one trip, by bisection of a current stepped into a bitline, and the bitline level |
+| decision | ss_cold and ss_hot, no mismatch, 2 nA to 0.2 uA | the time from the sense edge to the first output within 10 % of ground, and the regeneration time constant fitted to it |
+| kickback | tt, ss_cold, ss_hot, no mismatch | the trip point with the neighbour on the shared bitline forced to each decision |
+| offset | 32 samples at tt, ss_cold, ss_hot and ff_cold | the input difference at which each sample trips |
+| backtoback | 16 samples at ss_cold and ss_hot, t_eq from 0.25 to 2 ns | decisions that differ after a read forced to the opposite state, against the same two reads unforced |
+| noise | tt at 125 C | .noise of the bitline and of the preamplifier output, and the sources for the repeated reads |
+| noisereads | 16 samples at tt and 125 C, 64 reads each | the share of bits that differ between two reads of one chip, with and without noise sources |
+
+The pair bench of the specification, `benches/sky130/pair.sp`, reads 64 chips with 2 and then 8 rows active and prints correct2_pct and correct8_pct, the share of decisions that follow the larger input current. `signoff run` runs it on the extracted cells.
+
+## Row buffer
+
+The row buffer puf_rowbuf is two inverters that drive the row switches of 9 cells and the row wire. The first inverter is nfet_01v8 2.2/0.15 and pfet_01v8 4.8/0.15 in four fingers, the second nfet_01v8 5.5/0.15 in ten and pfet_01v8 14.4/0.15 in twelve. The cell is 16.09 um wide and 3.575 um tall, the row pitch of the column, with VSS on its bottom edge and VDD on its top edge, so buffers stack and mirror in pairs beside the column rows. Its input loads the challenge input with 11.8 fF.
+
+The figures below are from `signoff sim signoff/puf_sky130.toml rowbuf --corner tt,ss_hot,ss_cold,ff_cold` on the extracted buffer, with the bench `benches/sky130/study/rowbuf.sp`, which loads the output with 9 row-switch gates and 20 fF for the row wire (nine columns of 2.04 fF of extracted row wiring, rounded up for the route to the buffer).
+
+| corner | rise (ps) | fall (ps) | delay, slower edge (ps) |
+|---|---|---|---|
+| tt | 55.5 | 53.3 | 114.0 |
+| ss_hot | 78.0 | 79.7 | 153.2 |
+| ss_cold | 74.4 | 67.2 | 169.2 |
+| ff_cold | 43.6 | 39.8 | 88.3 |
+
+The first inverter is about five times the minimum width, because a minimum first stage left the output edges at about 115 ps at ss_hot whatever the second stage. Every finger is drawn as its own device, because Magic puts the gate contacts of short multi-finger devices on both sides.
