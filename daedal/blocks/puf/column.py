@@ -8,6 +8,9 @@ from . import cell as puf_cell
 
 ROWS = 16
 RING_GAP = 0.6
+# The side gap sets the column pitch in the tile at 8.005 um, where neighbours share their ring strips and
+# two columns span one amplifier.
+SIDE_GAP = 0.75
 RING_WIDTH = 0.3
 
 
@@ -27,11 +30,11 @@ def build(kit, layout, devices, sizes, name="puf_column"):
 
     # n-tap ring around the array, tied to every VDD rail
     total = ROWS * height
-    ring = guard_ring(kit, layout, "ntap", width + 2 * RING_GAP, total + 2 * RING_GAP, "VDD",
+    ring = guard_ring(kit, layout, "ntap", width + 2 * SIDE_GAP, total + 2 * RING_GAP, "VDD",
                       RING_WIDTH, name=f"{name}_ring")
-    cell.insert(db.DCellInstArray(ring.cell.cell_index(), db.DTrans(-RING_GAP, -RING_GAP)))
-    outer_left = -RING_GAP - RING_WIDTH
-    outer_right = width + RING_GAP + RING_WIDTH
+    cell.insert(db.DCellInstArray(ring.cell.cell_index(), db.DTrans(-SIDE_GAP, -RING_GAP)))
+    outer_left = -SIDE_GAP - RING_WIDTH
+    outer_right = width + SIDE_GAP + RING_WIDTH
     outer_bottom = -RING_GAP - RING_WIDTH
     outer_top = total + RING_GAP + RING_WIDTH
 
@@ -45,7 +48,7 @@ def build(kit, layout, devices, sizes, name="puf_column"):
             else:
                 y0, y1 = row * height + y0, row * height + y1
             y0, y1 = max(y0, -RING_GAP), min(y1, total + RING_GAP)
-            rect(cell, kit, "nwell", box(-RING_GAP, y0, width + RING_GAP, y1))
+            rect(cell, kit, "nwell", box(-SIDE_GAP, y0, width + SIDE_GAP, y1))
 
     # rails and rows across the ring
     mcon = kit.rule("mcon.size")
@@ -76,5 +79,6 @@ def build(kit, layout, devices, sizes, name="puf_column"):
         part.pins[net] = [("met2", line)]
 
     part.size = (outer_right - outer_left, outer_top - outer_bottom)
+    part.pitch = outer_right - outer_left - RING_WIDTH
     return part
 
