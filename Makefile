@@ -2,7 +2,7 @@
 
 KIT ?= sky130
 KITS := $(notdir $(wildcard blocks/puf/*))
-CELLS := puf_cell puf_column puf_rowbuf puf_sa
+CELLS := puf_cell puf_column puf_rowbuf puf_sa puf_tile
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff

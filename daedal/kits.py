@@ -83,11 +83,11 @@ def _sky130(root):
     layers = {
         "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
         "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
-        "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+        "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
         "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
         "hvtp": (78, 44), "boundary": (235, 4),
     }
-    labels = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "nwell": (64, 5)}
+    labels = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "nwell": (64, 5)}
 
     # periphery rules of the SKY130 design rule manual, by its names
     rules = _rules({
@@ -107,11 +107,15 @@ def _sky130(root):
         "via2.size": ("via2.1a", 0.20), "via2.space": ("via2.2", 0.20),
         "met2.enclose_via2": ("via2.4", 0.04), "met2.enclose_via2_end": ("via2.5", 0.085),
         "met3.enclose_via2": ("m3.4", 0.065), "met3.enclose_via2_end": ("m3.4", 0.065),
+        "met4.width": ("m4.1", 0.30), "met4.space": ("m4.2", 0.30), "met4.area": ("m4.4a", 0.24),
+        "via3.size": ("via3.1", 0.20), "via3.space": ("via3.2", 0.20),
+        "met3.enclose_via3": ("via3.4", 0.06), "met3.enclose_via3_end": ("via3.5", 0.09),
+        "met4.enclose_via3": ("m4.3", 0.065), "met4.enclose_via3_end": ("m4.3", 0.065),
         "tap.width": ("difftap.1", 0.15), "diff.space": ("difftap.3", 0.27),
         "nwell.width": ("nwell.1", 0.84), "nwell.space": ("nwell.2a", 1.27),
         "nwell.enclose_pdiff": ("difftap.8", 0.18), "nwell.space_ndiff": ("difftap.9", 0.34),
         "nwell.enclose_ntap": ("difftap.10", 0.18), "nwell.space_ptap": ("difftap.11", 0.13),
-        "implant.enclose_tap": ("psd.5b", 0.125), "implant.width": ("nsd.1", 0.38),
+        "implant.enclose_tap": ("psd.5b", 0.125), "implant.width": ("nsd.1", 0.38), "implant.space": ("nsd.2", 0.38),
         "poly.space": ("poly.2", 0.21), "poly.width": ("poly.1a", 0.15),
     })
 
@@ -124,6 +128,8 @@ def _sky130(root):
                    "met1.enclose_via", "met1.enclose_via_end", "met2.enclose_via", "met2.enclose_via_end"),
         "via2": Via("via2", "met2", "met3", "via2.size", "via2.space",
                     "met2.enclose_via2", "met2.enclose_via2_end", "met3.enclose_via2", "met3.enclose_via2_end"),
+        "via3": Via("via3", "met3", "met4", "via3.size", "via3.space",
+                    "met3.enclose_via3", "met3.enclose_via3_end", "met4.enclose_via3", "met4.enclose_via3_end"),
     }
 
     devices = {

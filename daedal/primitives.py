@@ -9,8 +9,8 @@ import klayout.db as db
 
 from .shapes import Part, box, rect, label
 
-METALS = ["li", "met1", "met2", "met3"]
-CUTS = {("li", "met1"): "mcon", ("met1", "met2"): "via", ("met2", "met3"): "via2"}
+METALS = ["li", "met1", "met2", "met3", "met4"]
+CUTS = {("li", "met1"): "mcon", ("met1", "met2"): "via", ("met2", "met3"): "via2", ("met3", "met4"): "via3"}
 WELLS = ["nwell", "nsdm", "psdm", "lvtn", "hvtp"]
 RAIL = 0.30
 

@@ -42,6 +42,15 @@ def test_every_rule_is_named(kit):
     ("met1.enclose_via_end", "via.5a", 0.085),
     ("met2.enclose_via", "m2.4", 0.055),
     ("mcon.space", "ct.2", 0.19),
+    ("met4.width", "m4.1", 0.30),
+    ("met4.space", "m4.2", 0.30),
+    ("met4.area", "m4.4a", 0.24),
+    ("via3.size", "via3.1", 0.20),
+    ("via3.space", "via3.2", 0.20),
+    ("met3.enclose_via3", "via3.4", 0.06),
+    ("met3.enclose_via3_end", "via3.5", 0.09),
+    ("met4.enclose_via3", "m4.3", 0.065),
+    ("implant.space", "nsd.2", 0.38),
 ])
 def test_rule_values(kit, key, name, value):
     assert kit.rule_name(key) == name
@@ -62,3 +71,11 @@ def test_unknown_rule(kit):
 ])
 def test_snap_up(kit, value, snapped):
     assert kit.snap_up(value) == pytest.approx(snapped, abs=1e-9)
+
+
+def test_met4_layers(kit):
+    assert kit.layer("met4") == (71, 20)
+    assert kit.layer("via3") == (70, 44)
+    assert kit.label_layer("met4") == (71, 5)
+    via = kit.vias["via3"]
+    assert (via.below, via.above) == ("met3", "met4")

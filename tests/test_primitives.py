@@ -13,7 +13,7 @@ from daedal.devices import Mos
 from daedal.primitives import (CUTS, METALS, PrimitiveError, common_centroid, cross_coupled_pair, current_mirror,
                                guard_ring, interdigitated, matched_array, strap, tap_strip, via_stack)
 
-STACKS = [("li", "met1"), ("met1", "met2"), ("met2", "met3"), ("li", "met3")]
+STACKS = [("li", "met1"), ("met1", "met2"), ("met2", "met3"), ("met3", "met4"), ("li", "met3"), ("met1", "met4")]
 SMALL = Mos("nfet_01v8", 0.42, 0.15, 1, "top")
 PAIRS = [SMALL, Mos("pfet_01v8", 0.84, 0.5, 1, "bottom")]
 
@@ -53,7 +53,7 @@ def test_via_stack_enclosure(kit, layout, bottom, top, vertical, columns, rows):
         assert pad.width() * pad.height() >= kit.rule(f"{metal}.area") - 1e-9
 
 
-@pytest.mark.parametrize("bottom, top", [("met2", "met1"), ("met1", "met1"), ("poly", "met1"), ("met1", "met4")])
+@pytest.mark.parametrize("bottom, top", [("met2", "met1"), ("met1", "met1"), ("poly", "met1"), ("met1", "met5")])
 def test_via_stack_refuses(kit, layout, bottom, top):
     with pytest.raises(PrimitiveError):
         via_stack(kit, layout, bottom, top)
@@ -379,6 +379,11 @@ def test_multi_finger_array_pins(kit, layout, devices):
 def test_matched_array_drc(kit, layout, devices, spec, tmp_path):
     array = matched_array(kit, layout, devices, spec, "ABBA", 1)
     assert drc(kit, array.cell, tmp_path) == {}
+
+
+def test_via_stack_drc(kit, layout, tmp_path):
+    stack = via_stack(kit, layout, "met1", "met4", 2, 2)
+    assert drc(kit, stack.cell, tmp_path) == {}
 
 
 def extract(kit, cell):

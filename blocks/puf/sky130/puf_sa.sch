@@ -9,8 +9,8 @@ T {PUF sense amplifier} 40 -1160 0 0 0.5 0.5 {}
 T {The layout adds shorted dummies at the ends of its matched rows; LVS drops them.} 40 -120 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 40 -1060 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} 40 -1020 0 1 {name=p2 lab=VSS}
-C {devices/ipin.sym} 40 -980 0 1 {name=p3 lab=INL}
-C {devices/ipin.sym} 40 -940 0 1 {name=p4 lab=INR}
+C {devices/iopin.sym} 40 -980 0 1 {name=p3 lab=INL}
+C {devices/iopin.sym} 40 -940 0 1 {name=p4 lab=INR}
 C {devices/ipin.sym} 40 -900 0 1 {name=p5 lab=EQ}
 C {devices/ipin.sym} 40 -860 0 1 {name=p6 lab=SAEN}
 C {devices/opin.sym} 200 -1060 0 0 {name=p7 lab=OUT}

@@ -22,8 +22,8 @@ L 4 100 20 120 20 {}
 L 4 100 60 120 60 {}
 B 5 -2.5 -102.5 2.5 -97.5 {name=VDD dir=inout}
 B 5 -2.5 97.5 2.5 102.5 {name=VSS dir=inout}
-B 5 -122.5 -42.5 -117.5 -37.5 {name=INL dir=in}
-B 5 117.5 -42.5 122.5 -37.5 {name=INR dir=in}
+B 5 -122.5 -42.5 -117.5 -37.5 {name=INL dir=inout}
+B 5 117.5 -42.5 122.5 -37.5 {name=INR dir=inout}
 B 5 -122.5 17.5 -117.5 22.5 {name=EQ dir=in}
 B 5 -122.5 57.5 -117.5 62.5 {name=SAEN dir=in}
 B 5 117.5 17.5 122.5 22.5 {name=OUT dir=out}

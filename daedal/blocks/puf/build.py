@@ -9,9 +9,9 @@ import klayout.db as db
 from ...devices import provider
 from ...kits import get_kit
 from ...netlist import read_devices
-from . import amplifier, cell, column, rowbuf
+from . import amplifier, cell, column, rowbuf, tile
 
-BUILDERS = {"puf_cell": cell, "puf_column": column, "puf_rowbuf": rowbuf, "puf_sa": amplifier}
+BUILDERS = {"puf_cell": cell, "puf_column": column, "puf_rowbuf": rowbuf, "puf_sa": amplifier, "puf_tile": tile}
 # netlist that holds each layout's device sizes, where it is not the layout's own
 SIZES_FROM = {"puf_column": "puf_cell"}
 
@@ -22,7 +22,13 @@ def build(kit_name, name, netlists, out, cache):
     layout = db.Layout()
     layout.dbu = 0.001
     source = SIZES_FROM.get(name, name)
-    sizes = read_devices(Path(netlists) / f"{source}.spice", source)
+    path = Path(netlists) / f"{source}.spice"
+    # a block reads the sizes of every cell it places from its own netlist, which holds their subcircuits
+    subcircuits = getattr(BUILDERS[name], "SUBCIRCUITS", None)
+    if subcircuits:
+        sizes = {subckt: read_devices(path, subckt) for subckt in subcircuits}
+    else:
+        sizes = read_devices(path, source)
     part = BUILDERS[name].build(kit, layout, devices, sizes)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
