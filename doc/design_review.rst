@@ -34,6 +34,8 @@ First review
      - LVS of puf_cell with the VLOOP port. ``make study KIT=sky130``: the
        powerup, powerup_high and switch benches (doc/puf/cell_study.md,
        power-up and output switch). The output switch misses 1 ns there.
+       ``signoff sim signoff/puf_sky130.toml read``: the decision at ss_hot
+       is 5.91 to 6.10 ns on the extracted tile (doc/puf/tile.md).
    * - R2
      - Under tt_mm mismatch, ideal comparators on random 8-cell columns flip
        about 10 % of bits between 1.8 V, 27 C and 1.62 V, -40 C.
@@ -61,8 +63,9 @@ First review
        ss_hot.
      - ``make amplifier-study KIT=sky130``: the decision bench at ss_cold and
        ss_hot, 2 nA to 0.2 uA (doc/puf/amplifier.md, figures); the trip bench
-       prints the bitline level at the seven corners. The read bench's
-       decision row follows with the tile.
+       prints the bitline level at the seven corners. The read bench on the
+       extracted tile decides within 4.73 to 6.10 ns at the seven corners
+       (doc/puf/tile.md).
    * - R5
      - A minimum latch pair has 31 mV of offset sigma against a 1 to 2 mV
        column difference, so the bit follows the larger column in 52 % of
@@ -111,15 +114,21 @@ First review
      - serious
      - About 1,150 evaluations per kit at 3 s each, from the biased operating
        point with coarse steps.
-     - A timed one-sample run of the mc and bits benches, to come.
+     - One transient of the extracted tile (the read bench at tt, sample 1,
+       ``rusage all`` after ``tran`` under ``ngspice -b`` in its run folder)
+       takes 29.9 s of analysis with a 10 ps largest step and 8.3 s with
+       50 ps, plus 46 s to load the deck, against the 3 s budget. The mc and
+       bits benches are not built yet.
    * - R11
      - ff_cold, not ff_hot, is the energy corner, with 2.05 to 2.2 times the
        tt cell current.
      - minor
      - The energy budget is worked at ff_cold and 1.98 V with the loops'
        static current in every cycle.
-     - The read bench's energy row, to come. The cell_mc bench gives the
-       cell current at every corner.
+     - ``signoff sim signoff/puf_sky130.toml read``: 4.22 to 4.33 pJ a bit
+       at ff_cold in a 10 ns cycle, the highest of the seven corners
+       (doc/puf/tile.md). The cell_mc bench gives the cell current at every
+       corner.
 
 The reviewers found sound the return to nominal conditions inside one run, the
 tt-only rows, the SG13_dev PCells in plain Python, the mirror fault's effect
@@ -159,7 +168,9 @@ Second review
        follows an opposite one.
      - The amplifier study's backtoback bench, 16 samples at ss_cold and
        ss_hot, t_eq from 0.25 to 2 ns (doc/puf/amplifier.md, t_eq). The read
-       bench follows with the tile.
+       bench on the extracted tile with t_eq = 2 ns: one bit differs in 3 of
+       28 runs, so the case stays open (doc/puf/tile.md, back-to-back
+       reads).
    * - S3
      - A column bench on a fixed regulated rail reads about 0 % whatever the
        regulator does, while the SG13G2 cell moves 3 % per 1 % of rail.
@@ -283,3 +294,107 @@ run that covers it.
      - minor
      - The bitline level is printed at every corner of the trip bench.
      - The trip bench.
+
+Tile review
+-----------
+
+The tile plan (netlist, floorplan, read cycle and read bench) was reviewed by
+one reviewer who saw only the tile's requirements, the architecture, the
+specification and the plan, with the figures of the finished cells. The plan
+then held a tenth, dummy column driving BLD, a 6 ns t_act in a 12 ns cycle
+and a conditioning read forced by currents into the bitlines.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - The plan's loop figures disagreed by about 20 %, and at the larger
+       one ten columns would spend 5.4 pJ a bit.
+     - blocker
+     - The energy is measured on the extracted tile at every corner, not
+       estimated.
+     - The read bench: 4.33 pJ a bit at ff_cold at most.
+   * - T2
+     - A conditioning read forced by 4 uA bitline steps leaves about 16 %
+       of bits unflipped, and nothing checked it.
+     - blocker
+     - The bench holds every latch in the opposite state by .ic, from the
+       settled read's decision, and refuses the figures unless all 8
+       outputs started opposite.
+     - The read bench prints opposite_bits, 8 in all 28 runs.
+   * - T3
+     - A last crossing taken over the whole cycle finds the reset edge,
+       and a bit that never moves has no crossing.
+     - serious
+     - Each output is judged between the challenge edge and the rise of
+       SAEN, and a bit that stays on its rail counts as settled at the
+       edge.
+     - tests/test_tilestudy.py (reset after SAEN, outputs that never move);
+       the waveform check in daedal.tilestudy agrees with the bench.
+   * - T4
+     - The tenth column contradicts the 9 columns of the requirement and
+       costs about 0.37 pJ a bit.
+     - serious
+     - Nine columns. BLD joins only the dummies' outer inputs, so it
+       carries two loads like a bitline but no current, and the
+       beside-dummy imbalance of the amplifier study stays.
+     - LVS of puf_tile; the bits bench will show the edge bits.
+   * - T5
+     - t_act of 6 ns left 1.3 ns of decision margin and cost about 2.6 pJ
+       a cycle for every ns.
+     - serious
+     - t_act 4 ns and a 10 ns cycle.
+     - The read bench: decision 6.10 ns at most, energy 4.33 pJ a bit.
+   * - T6
+     - The well spacing between the amplifier rows and their neighbours
+       was not planned.
+     - serious
+     - The amplifiers abut at 16.0 um, the channels and the drivers keep
+       nwell.2a, and each amplifier well stays isolated.
+     - DRC of puf_tile; tests/test_tile.py (isolated amplifier wells).
+   * - T7
+     - An 80 um footer would take 7.9 mV of the 10 mV before the wire.
+     - serious
+     - The footer is 120 um in 24 fingers, fed by four 1.2 um third-metal
+       lines.
+     - The footer bench: 4.0 mV at ff_cold (capacitance-only extraction,
+       so the wire is a hand figure, under 0.5 mV).
+   * - T8
+     - OUT drives the R route while OUTB is left open, against equal
+       output loads.
+     - serious
+     - Not fixed. The output inverters isolate the latch, and the amplifier
+       study bounds unequal output loads at 0.007 sigma_D (A10).
+     - The bits bench, to come.
+   * - T9
+     - The CPU time per evaluation was not addressed and the first probe
+       took 12 s.
+     - serious
+     - Measured and recorded under R10. The read bench needs a 10 ps
+       step, so it takes far more than 3 s.
+     - R10.
+   * - T10
+     - The two cross-checks of the requirement were missing.
+     - minor
+     - daedal.tilestudy reads the decision from the raw waveform and counts
+       the energy from quiet currents and switched capacitance.
+     - tests/test_tilestudy.py; four runs agree within 6 % (doc/puf/tile.md).
+   * - T11
+     - Power-up with the real footer is not simulated, and EQ overlaps the
+       challenge by 0.5 ns.
+     - minor
+     - The overlap is in the read-cycle table. The PEN ramp on the
+       extracted tile is not run.
+     - None yet.
+   * - T12
+     - The stretch area row cannot be met with two amplifier rows.
+     - minor
+     - None; the stretch row prints the area.
+     - puf_tile.area_um2 = 12,600 um2.
+

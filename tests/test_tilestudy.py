@@ -4,7 +4,9 @@ import numpy as np
 import pytest
 
 from daedal.tilestudy import (WAVE_COLUMNS, TileStudyError, agree, decision_from_wave, energy_per_bit,
-                              last_settle, read_wave)
+                              last_settle, net_capacitance, read_netlist, read_supply, read_timing, read_wave,
+                              spice_number,
+                              switched_nets)
 
 SUPPLY = 1.8
 
@@ -138,3 +140,73 @@ def test_agreement_just_inside_and_just_past_ten_percent():
     assert not agree(8.99, 10.0)
     with pytest.raises(TileStudyError):
         agree(1.0, 0.0)
+
+
+NETLIST = """* extracted
+X1 out in VSS VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
+X2 out in VDD VDD sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.15
+Cw0 out VSS 1.5f
+Cw1 in out 0.5f
+"""
+
+
+def test_net_capacitance_worked_by_hand(tmp_path):
+    print("an inverter's output: wiring 2 fF, two drains")
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    devices, caps = read_netlist(path)
+    # nfet drain 1.34 x 0.29 + 0.037 x 2.58 = 0.4841 fF, pfet drain 0.74 x 0.58 + 0.099 x 4.58 = 0.8826 fF
+    assert net_capacitance(devices, caps, "out") == pytest.approx(2e-15 + 0.4841e-15 + 0.8826e-15, rel=1e-3)
+    # gates: 8.32 x 0.15 + 2 x 0.245 = 1.738 fF and 8.16 x 0.3 + 4 x 0.052 = 2.656 fF, wiring 0.5 fF
+    assert net_capacitance(devices, caps, "in") == pytest.approx(0.5e-15 + 1.738e-15 + 2.656e-15, rel=1e-3)
+
+
+def test_an_unknown_net_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    devices, caps = read_netlist(path)
+    with pytest.raises(TileStudyError, match="not in the netlist"):
+        net_capacitance(devices, caps, "nowhere")
+
+
+def test_a_garbled_netlist_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST.replace("w=1 ", "w=one "))
+    with pytest.raises(TileStudyError):
+        read_netlist(path)
+    with pytest.raises(TileStudyError, match="missing"):
+        read_netlist(tmp_path / "none.spice")
+
+
+def test_spice_numbers_with_scales():
+    assert spice_number("2.97464k") == pytest.approx(2974.64)
+    assert spice_number("1.5u") == pytest.approx(1.5e-6)
+    assert spice_number("3meg") == pytest.approx(3e6)
+    with pytest.raises(ValueError):
+        spice_number("1.5x")
+
+
+def test_timing_from_the_deck(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text(".param teq = 2n tact = 4n tchal = 7n thold = 1n edge = 50p\n.param t0 = 0.5n\n")
+    assert read_timing(deck) == pytest.approx({"t0": 0.5e-9, "teq": 2e-9, "tact": 4e-9, "tchal": 7e-9,
+                                               "thold": 1e-9})
+    deck.write_text(".param teq = 2n tact = 4n tchal = 7n\n.param t0 = 0.5n\n")
+    with pytest.raises(TileStudyError, match="thold"):
+        read_timing(deck)
+
+
+def test_outputs_recharged_follow_the_ones():
+    nets = dict(switched_nets(ones=8))
+    assert nets["r0"] == 1.0 and nets["outb0"] == 0.0
+    nets = dict(switched_nets(ones=0))
+    assert nets["r0"] == 0.0 and nets["outb0"] == 1.0
+
+
+def test_supply_from_the_title_line(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("* run at ff, 1.98 V, -40 C\n.param x = 1\n")
+    assert read_supply(deck) == 1.98
+    deck.write_text("* some other title\n")
+    with pytest.raises(TileStudyError, match="title line"):
+        read_supply(deck)

@@ -6,7 +6,7 @@ PUF tile read: decision time and energy of a read that follows an opposite one
 .param t0 = 0.5n tc = {t0 + teq} t1 = {tc + tchal + thold}
 * settled = 1 starts from a long idle; settled = 0 starts from latches held by the .ic below
 .param settled = 1
-.csparam vddc = {vdd} t0c = {t0} tcc = {tc} t1c = {t1} tactc = {tact}
+.csparam vddc = {vdd} t0c = {t0} tcc = {tc} t1c = {t1} tactc = {tact} teqc = {teq}
 .param icx0 = 0 icx1 = 0 icx2 = 0 icx3 = 0 icx4 = 0 icx5 = 0 icx6 = 0 icx7 = 0 icx8 = 0 icx9 = 0
 .param icy0 = 0 icy1 = 0 icy2 = 0 icy3 = 0 icy4 = 0 icy5 = 0 icy6 = 0 icy7 = 0 icy8 = 0 icy9 = 0
 
@@ -48,7 +48,7 @@ option method=gear
 * read once from a settled start
 let tstop = t1c + 0.2n
 let tsample = t1c - 0.1n
-tran 50p $&tstop
+tran 10p $&tstop
 meas tran supply find v(vdd) at=0.1n
 let half = supply/2
 meas tran latch0 find v(xtile.xsa0.x) at=$&tsample
@@ -81,7 +81,7 @@ end
 reset
 
 * read again after teq
-tran 50p $&tstop
+tran 10p $&tstop
 meas tran supply find v(vdd) at=0.1n
 let half = supply/2
 let band = supply/10

@@ -10,9 +10,9 @@ vsa saen 0 {vdd}
 xtile pen on on on on on on on on off off off off off off off off eq saen r0 r1 r2 r3 r4 r5 r6 r7 vdd 0
 + puf_tile
 
-* a lone footer device at the current that 160 loops of two 3.72 uA branches would draw
+* a lone footer device at 1.19 mA, about the loop current of the whole tile at ff_cold
 ifoot vdd dref 1.19m
-xref dref pen 0 0 sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16
+xref dref pen 0 0 sky130_fd_pr__nfet_01v8 W=120 L=0.15 nf=24
 
 .control
 set num_threads=1

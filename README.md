@@ -6,7 +6,7 @@ Every cell is drawn twice: as an xschem schematic with the kit's symbols, and as
 
 ## Status
 
-The SKY130 current cell, column, sense amplifier and row buffer are drawn and pass DRC, LVS and extraction, and the column meets the current_change row at all seven corners. The tile and the benches of the tile's rows are still to come, and every open item is a row of `signoff/pending`.
+The SKY130 current cell, column, sense amplifier, row buffer and the whole tile are drawn and pass DRC, LVS and extraction, and the column meets the current_change row at all seven corners. The read bench measures the decision and energy rows on the extracted tile, and both stay open because a read that follows an opposite read differs in one bit in 3 of 28 runs. The statistics benches (mc, bits, chal) are still to come, and every open item is a row of `signoff/pending`.
 
 | cell | schematic | layout | drc, lvs, pex |
 |---|---|---|---|
@@ -14,7 +14,7 @@ The SKY130 current cell, column, sense amplifier and row buffer are drawn and pa
 | puf_column | `blocks/puf/sky130/puf_column.sch` | `daedal/blocks/puf/column.py` | pass |
 | puf_sa | `blocks/puf/sky130/puf_sa.sch` | `daedal/blocks/puf/amplifier.py` | pass |
 | puf_rowbuf | `blocks/puf/sky130/puf_rowbuf.sch` | `daedal/blocks/puf/rowbuf.py` | pass |
-| puf_tile | not drawn | not drawn | pending |
+| puf_tile | `blocks/puf/sky130/puf_tile.sch` (written by `scripts/tile_schematic.py`) | `daedal/blocks/puf/tile.py` | pass |
 
 ![puf_cell layout](doc/images/puf_cell.png)
 
@@ -32,6 +32,10 @@ The sense amplifier puf_sa compares two neighbouring bitlines. Each input has it
 ![puf_sa layout](doc/images/puf_sa.png)
 
 A column stacks 16 cells, mirrored in pairs so that neighbours share a supply rail, inside an n-tap ring tied to every VDD rail. The bitline, the loop ground and both supplies run through the column as second-metal straps, and the 16 row lines cross it in first metal. The pictures in `doc/images/` are made from the built GDS by `scripts/layout_png.py` (`make png`).
+
+The tile places the 9 columns side by side at an 8.005 um pitch, where neighbours share their ring strips, with the even amplifiers abutted in a row under the columns and the odd ones mirrored above them, so that every bitline strap feeds one amplifier at each end. The row buffers stand at the left, one per cell row, with the EQ and SAEN buffers above them, and the PEN footer stands at the right. The tile is 101.7 by 123.4 um inside a p-tap ring. `doc/puf/tile.md` gives its ports, read cycle (10 ns with t_eq of 2 ns) and figures.
+
+![puf_tile layout](doc/images/puf_tile.png)
 
 ## Tools
 
@@ -92,6 +96,7 @@ xschem needs `$HOME/.xschem`, which `scripts/netlist.sh` creates when it is miss
 | `daedal.blocks.puf` | the PUF cells, built only from the modules above |
 | `daedal.cellstudy` | the figures of the cell study, read from the study runs |
 | `daedal.ampstudy` | the figures of the amplifier study, and sigma_D from the cell study |
+| `daedal.tilestudy` | the read bench's decision time from its waveform, and its energy from quiet currents and switched capacitance (`python -m daedal.tilestudy RUN...`) |
 
 A primitive takes the kit object and its sizes and returns a cell with named pins. Pins are labels on metal in the cell's own top level, because LVS reads only top-level labels.
 

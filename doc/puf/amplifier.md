@@ -28,7 +28,7 @@ The preamplifier is biased all the time, because a gate that forms its channel a
 | M20 to M23 | nfet_01v8 | 0.42/0.15 | latch reset, gate on SAEN |
 | M24 to M27 | pfet_01v8 0.84/0.15, nfet_01v8 0.42/0.15 | | output inverters |
 
-The layout draws the preamplifier input pair as a common-centroid row (ABBA halves) with a shorted dummy at each end, and the three latch pairs as mirror-symmetric rows (AABB, B the mirror image of A) with dummies. Every right-hand device is the mirror image of its left-hand partner. The latch rows gave up the common centroid because an ABBA latch row puts one net of each pair on the outer strips and its partner on the inner ones: the first extracted layout coupled b to x with 0.60 fF and a to y with 0.10 fF, and b's swing decided the latch whatever its input. The cell is 16.0 by 29.9 um. Every PMOS sits in one n-well that stays 0.635 um inside the cell and is tied to VDD only by the amplifier's own n-tap guard ring. The tile places the amplifiers in two staggered rows under the columns, because one amplifier is wider than a column.
+The layout draws the preamplifier input pair as a common-centroid row (ABBA halves) with a shorted dummy at each end, and the three latch pairs as mirror-symmetric rows (AABB, B the mirror image of A) with dummies. Every right-hand device is the mirror image of its left-hand partner. The latch rows gave up the common centroid because an ABBA latch row puts one net of each pair on the outer strips and its partner on the inner ones: the first extracted layout coupled b to x with 0.60 fF and a to y with 0.10 fF, and b's swing decided the latch whatever its input. The cell is 16.0 by 29.9 um. Every PMOS sits in one n-well that stays 0.635 um inside the cell and is tied to VDD only by the amplifier's own n-tap guard ring. The tile places the amplifiers in two rows, the even ones under the columns and the odd ones above them, because one amplifier is wider than a column.
 
 ## Read timing
 
