@@ -389,9 +389,10 @@ and a conditioning read forced by currents into the bitlines.
      - Power-up with the real footer is not simulated, and EQ overlaps the
        challenge by 0.5 ns.
      - minor
-     - The overlap is in the read-cycle table. The PEN ramp on the
-       extracted tile is not run.
-     - None yet.
+     - The overlap is in the read-cycle table. A PEN step with the supply
+       up is run on the extracted tile; a supply ramp with the footer is not.
+     - The penup bench: every bitline within 1 % 38 ns after PEN at ss_hot,
+       19 ns at ss_cold, 25 ns at tt, no mismatch (doc/puf/tile.md).
    * - T12
      - The stretch area row cannot be met with two amplifier rows.
      - minor
