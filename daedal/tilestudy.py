@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .ampstudy import read_log
+from .ampstudy import first_crossing, read_log
 from .cellstudy import StudyError
 
 BITS = 8
@@ -44,17 +44,6 @@ def read_wave(path, columns=WAVE_COLUMNS):
     return {name: data[:, index] for index, name in enumerate(columns)}
 
 
-def crossing(time, value, level, rising, start=0.0):
-    """First crossing of a level after start, by linear interpolation."""
-    for index in range(1, len(time)):
-        if time[index] <= start:
-            continue
-        before, after = value[index - 1], value[index]
-        if (before < level <= after) if rising else (before > level >= after):
-            return time[index - 1] + (level - before) * (time[index] - time[index - 1]) / (after - before)
-    raise TileStudyError(f"no {'rising' if rising else 'falling'} crossing of {level:g} after {start:g} s")
-
-
 def last_settle(time, value, rail, band, start, stop):
     """Time after which the value stays within band of its rail, between start and stop."""
     time, value = np.asarray(time, float), np.asarray(value, float)
@@ -79,8 +68,8 @@ def decision_from_wave(path, supply):
     The window ends where SAEN rises again, which starts the next idle; the rails are read just before it."""
     wave = read_wave(path)
     time = wave["time"]
-    edge = crossing(time, wave["v(on)"], supply / 2, rising=True)
-    stop = crossing(time, wave["v(saen)"], supply / 2, rising=True, start=edge)
+    edge = first_crossing(time, wave["v(on)"], supply / 2, falling=False)
+    stop = first_crossing(time, wave["v(saen)"], supply / 2, falling=False, start=edge)
     last = np.flatnonzero(time < stop)[-1]
     settled = []
     for bit in range(BITS):
