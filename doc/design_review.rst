@@ -335,8 +335,8 @@ and a conditioning read forced by currents into the bitlines.
      - Each output is judged between the challenge edge and the rise of
        SAEN, and a bit that stays on its rail counts as settled at the
        edge.
-     - tests/test_tilestudy.py (reset after SAEN, outputs that never move);
-       the waveform check in daedal.tilestudy agrees with the bench.
+     - tests/test_study_tile.py (reset after SAEN, outputs that never move);
+       the waveform check in daedal.studies.tile agrees with the bench.
    * - T4
      - The tenth column contradicts the 9 columns of the requirement and
        costs about 0.37 pJ a bit.
@@ -382,9 +382,9 @@ and a conditioning read forced by currents into the bitlines.
    * - T10
      - The two cross-checks of the requirement were missing.
      - minor
-     - daedal.tilestudy reads the decision from the raw waveform and counts
+     - daedal.studies.tile reads the decision from the raw waveform and counts
        the energy from quiet currents and switched capacitance.
-     - tests/test_tilestudy.py; four runs agree within 6 % (doc/puf/tile.md).
+     - tests/test_study_tile.py; four runs agree within 6 % (doc/puf/tile.md).
    * - T11
      - Power-up with the real footer is not simulated, and EQ overlaps the
        challenge by 0.5 ns.

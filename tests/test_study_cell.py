@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from conftest import FIXTURES
-from daedal import cellstudy
-from daedal.cellstudy import StudyError
+from daedal.studies import cell as cellstudy
+from daedal.studies.cell import StudyError
 
 
 def write(path, text):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .cellstudy import NUMBER, StudyError, cell_currents, find_runs, format_report, seed_range
+from .cell import NUMBER, StudyError, cell_currents, find_runs, format_report, seed_range
 
 COLUMN = 8
 
@@ -231,7 +231,7 @@ def read_sigma_d(path, field=1):
     """sigma_D in amperes for each corner (or, with field 2, the mean cell current), from the cell study's table."""
     path = Path(path)
     if not path.is_file():
-        raise AmpStudyError(f"{path} is missing; make it with 'python -m daedal.ampstudy sigma-d'")
+        raise AmpStudyError(f"{path} is missing; make it with 'python -m daedal.studies.amplifier sigma-d'")
     rows = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
     if not rows or rows[0] != SIGMA_D_HEADER:
         raise AmpStudyError(f"{path} does not start with the header {SIGMA_D_HEADER!r}")
@@ -463,7 +463,7 @@ def main(argv=None):
         for part in args.parts.split(","):
             getattr(study, f"score_{part}")()
     except (StudyError, ValueError) as error:
-        print(f"ampstudy: {error}", file=sys.stderr)
+        print(f"amplifier study: {error}", file=sys.stderr)
         return 1
     text = format_report(study.rows)
     print(text, end="")

@@ -7,8 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .ampstudy import first_crossing, read_log
-from .cellstudy import StudyError
+from .amplifier import first_crossing, read_log
+from .cell import StudyError
 
 BITS = 8
 WAVE_COLUMNS = ["time", "v(on)", "v(saen)"] + [f"v(r{bit})" for bit in range(BITS)] + ["i(vdd)"]

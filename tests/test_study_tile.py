@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from daedal.tilestudy import (WAVE_COLUMNS, TileStudyError, agree, decision_from_wave, energy_per_bit,
+from daedal.studies.tile import (WAVE_COLUMNS, TileStudyError, agree, decision_from_wave, energy_per_bit,
                               last_settle, net_capacitance, read_netlist, read_supply, read_timing, read_wave,
                               spice_number,
                               switched_nets)

@@ -647,7 +647,7 @@ def main(argv=None):
     try:
         rows = Study(args.folder).score(args.parts.split(","))
     except StudyError as error:
-        print(f"cellstudy: {error}", file=sys.stderr)
+        print(f"cell study: {error}", file=sys.stderr)
         return 1
     text = format_report(rows)
     print(text, end="")

@@ -5,9 +5,9 @@ import math
 import numpy as np
 import pytest
 
-from daedal import ampstudy
-from daedal.cellstudy import StudyError
-from daedal.ampstudy import (AmpStudyError, LIMITS, Study, flip_share, latch_time_constant, parse_at, ratio_rows,
+from daedal.studies import amplifier as ampstudy
+from daedal.studies.cell import StudyError
+from daedal.studies.amplifier import (AmpStudyError, LIMITS, Study, flip_share, latch_time_constant, parse_at, ratio_rows,
                              read_log, read_sigma_d, shortest_settled, sigma_d, write_sigma_d)
 
 SIGMAS = {corner: 1e-6 for corner in ampstudy.SIGMA_D_POINTS}

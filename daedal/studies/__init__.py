@@ -1,0 +1,1 @@
+"""Characterisation: scoring of the cell, amplifier and tile studies, and the PUF metrics"""

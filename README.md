@@ -69,11 +69,11 @@ xschem needs `$HOME/.xschem`, which `scripts/netlist.sh` creates when it is miss
 
 ## Cell study
 
-`make study KIT=sky130` runs the study benches in `benches/sky130/study/` through `signoff sim`, on the extracted cell and on the sizing candidates in `benches/sky130/study/candidates/` (schematic level), and scores them with `python -m daedal.cellstudy`. It takes about 15 minutes on 8 cores and writes `doc/puf/cell_study_sky130_results.md`, a table of every item of the cell table with its figure and verdict. The benches are listed in `signoff/puf_sky130.toml`, but no row of the specification uses them, so `signoff run` does not run them.
+`make study KIT=sky130` runs the study benches in `benches/sky130/study/` through `signoff sim`, on the extracted cell and on the sizing candidates in `benches/sky130/study/candidates/` (schematic level), and scores them with `python -m daedal.studies.cell`. It takes about 15 minutes on 8 cores and writes `doc/puf/cell_study_sky130_results.md`, a table of every item of the cell table with its figure and verdict. The benches are listed in `signoff/puf_sky130.toml`, but no row of the specification uses them, so `signoff run` does not run them.
 
 ## Amplifier study
 
-`make amplifier-study KIT=sky130` runs the amplifier benches of `benches/sky130/study/` (trip, decision, kickback, offset, backtoback, noise, noisereads) through `signoff sim` on the extracted amplifier and columns and scores them with `python -m daedal.ampstudy`. It takes about an hour on 6 cores and writes `doc/puf/amplifier_sky130_results.md`. sigma_D at each corner comes from `doc/puf/sigma_d_sky130.csv`, which `python -m daedal.ampstudy sigma-d build/study/sky130` writes from the cell study's runs. The pair bench of the specification (`benches/sky130/pair.sp`) is run by `signoff run`.
+`make amplifier-study KIT=sky130` runs the amplifier benches of `benches/sky130/study/` (trip, decision, kickback, offset, backtoback, noise, noisereads) through `signoff sim` on the extracted amplifier and columns and scores them with `python -m daedal.studies.amplifier`. It takes about an hour on 6 cores and writes `doc/puf/amplifier_sky130_results.md`. sigma_D at each corner comes from `doc/puf/sigma_d_sky130.csv`, which `python -m daedal.studies.amplifier sigma-d build/study/sky130` writes from the cell study's runs. The pair bench of the specification (`benches/sky130/pair.sp`) is run by `signoff run`.
 
 | bench | what it measures |
 |---|---|
@@ -94,9 +94,9 @@ xschem needs `$HOME/.xschem`, which `scripts/netlist.sh` creates when it is miss
 | `daedal.route` | straight and L-shaped wires, and paths that change layer through via stacks |
 | `daedal.netlist` | device sizes read from an xschem netlist |
 | `daedal.blocks.puf` | the PUF cells, built only from the modules above |
-| `daedal.cellstudy` | the figures of the cell study, read from the study runs |
-| `daedal.ampstudy` | the figures of the amplifier study, and sigma_D from the cell study |
-| `daedal.tilestudy` | the read bench's decision time from its waveform, and its energy from quiet currents and switched capacitance (`python -m daedal.tilestudy RUN...`) |
+| `daedal.studies.cell` | the figures of the cell study, read from the study runs |
+| `daedal.studies.amplifier` | the figures of the amplifier study, and sigma_D from the cell study |
+| `daedal.studies.tile` | the read bench's decision time from its waveform, and its energy from quiet currents and switched capacitance (`python -m daedal.studies.tile RUN...`) |
 
 A primitive takes the kit object and its sizes and returns a cell with named pins. Pins are labels on metal in the cell's own top level, because LVS reads only top-level labels.
 

@@ -58,7 +58,7 @@ The figures come from the amplifier study on the extracted cells (`doc/puf/ampli
 | shortest t_eq with no differing decision | | 0.1 ns, the shortest tried, at ss_cold and ss_hot (8 samples each) | 0.25 ns, the shortest tried (16 samples) |
 | bitline before sensing, column 3 sigma high | at most 100 mV | 113 mV at fs (93 mV without mismatch); 80 mV or less at the other corners without mismatch | 116 mV at fs |
 
-The decision time measured from the written waveform by `daedal.ampstudy` agrees with the bench's own measure to 0.0001 %. The trip measurement was checked once by hand: with an extra load of one twentieth of the input load's W/L inside the right ammeter (`tests/cases/trip_planted.sp`, tt, schematic), the amplifier trips at 481 nA against 464 nA by hand (0.05 of the 9.28 uA in the left input). The noise of the latch input was checked once against 4kT gamma g_m over the node's bandwidth: at tt and 125 C the preamplifier output sees 63 uS of input-pair g_m on each side, 84.7 kOhm and a 107 MHz pole, which gives 1.41 mV rms for gamma of 0.5 and 1.59 mV for 2/3, against 1.37 mV from .noise (schematic).
+The decision time measured from the written waveform by `daedal.studies.amplifier` agrees with the bench's own measure to 0.0001 %. The trip measurement was checked once by hand: with an extra load of one twentieth of the input load's W/L inside the right ammeter (`tests/cases/trip_planted.sp`, tt, schematic), the amplifier trips at 481 nA against 464 nA by hand (0.05 of the 9.28 uA in the left input). The noise of the latch input was checked once against 4kT gamma g_m over the node's bandwidth: at tt and 125 C the preamplifier output sees 63 uS of input-pair g_m on each side, 84.7 kOhm and a 107 MHz pole, which gives 1.41 mV rms for gamma of 0.5 and 1.59 mV for 2/3, against 1.37 mV from .noise (schematic).
 
 ### Misses
 
@@ -84,7 +84,7 @@ The preamplifier's own offset was cut by the EQ switch between P and Q and by a 
 
 ## Running the study
 
-You run the amplifier study with `make amplifier-study KIT=sky130`, or on the schematic with `make amplifier-study KIT=sky130 LEVEL=--schematic`. It runs the benches of `benches/sky130/study/` named below through `signoff sim` and writes the table of figures to `doc/puf/amplifier_sky130_results.md`, which is generated. The benches hold two or four extracted columns with 8 rows on, the amplifier and a dummy amplifier on each side, and measure currents with ammeters at the amplifier's inputs. sigma_D at each corner is read from `doc/puf/sigma_d_sky130.csv`, which `python -m daedal.ampstudy sigma-d` writes from the cell study's Monte Carlo runs.
+You run the amplifier study with `make amplifier-study KIT=sky130`, or on the schematic with `make amplifier-study KIT=sky130 LEVEL=--schematic`. It runs the benches of `benches/sky130/study/` named below through `signoff sim` and writes the table of figures to `doc/puf/amplifier_sky130_results.md`, which is generated. The benches hold two or four extracted columns with 8 rows on, the amplifier and a dummy amplifier on each side, and measure currents with ammeters at the amplifier's inputs. sigma_D at each corner is read from `doc/puf/sigma_d_sky130.csv`, which `python -m daedal.studies.amplifier sigma-d` writes from the cell study's Monte Carlo runs.
 
 | bench | runs | what it gives |
 |---|---|---|

@@ -44,7 +44,7 @@ All figures below come from `make study KIT=sky130` on the extracted cell, at th
 | leakage | a disabled row adds less than 1 % at 125 C | 0.0005 % | every corner, 1.62 and 1.98 V |
 | entropy | sigma over mean at least 15 % | 22.6 % | lowest of the five points, tt, 1,600 cells |
 
-A second draw of the cell Monte Carlo (`signoff sim signoff/puf_sky130.toml cell_mc --corner tt,ss_hot,ff_cold,sf,fs --samples 100 --seed 2`, samples 20001 to 20100, scored with `python -m daedal.cellstudy --parts monte_carlo`) gave a bit error of 0.81 % at tt and at most 1.33 % (sf), so the worst figure moves by about 0.1 % between draws.
+A second draw of the cell Monte Carlo (`signoff sim signoff/puf_sky130.toml cell_mc --corner tt,ss_hot,ff_cold,sf,fs --samples 100 --seed 2`, samples 20001 to 20100, scored with `python -m daedal.studies.cell --parts monte_carlo`) gave a bit error of 0.81 % at tt and at most 1.33 % (sf), so the worst figure moves by about 0.1 % between draws.
 
 The mean cell current is 2.29 uA at tt, 1.50 uA at ss_hot and 3.55 uA at ff_cold, at 1.8 V (cell_mc without mismatch).
 

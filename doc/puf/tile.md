@@ -65,7 +65,7 @@ At ff_cold the tile draws 34.6 pJ a cycle (4.33 pJ a bit, sample 2). The loops a
 
 ## Checks of the figures
 
-`python -m daedal.tilestudy RUN...` reads each run folder of the read bench and computes both figures a second way. The decision time is read from the raw waveform that the bench writes (read_wave.txt). The energy is the quiet supply current of each phase, read from the same waveform, times the phase's length, plus the switched charge counted from the extracted netlist (wiring capacitance from the extraction, gate and junction capacitance from the device sizes and the zero-bias capacitances of the tt models). Both agree with the bench within 10 %:
+`python -m daedal.studies.tile RUN...` reads each run folder of the read bench and computes both figures a second way. The decision time is read from the raw waveform that the bench writes (read_wave.txt). The energy is the quiet supply current of each phase, read from the same waveform, times the phase's length, plus the switched charge counted from the extracted netlist (wiring capacitance from the extraction, gate and junction capacitance from the device sizes and the zero-bias capacitances of the tt models). Both agree with the bench within 10 %:
 
 | run | decision, bench / waveform (ns) | energy, bench / by hand (pJ a bit) |
 |---|---|---|
@@ -86,7 +86,7 @@ In 3 of the 28 runs one bit differs (ss_cold sample 2 bit 3, sf sample 1 bit 2, 
 
 ```
 signoff sim signoff/puf_sky130.toml read -j 7
-python -m daedal.tilestudy build/signoff/puf_sky130/spec/read/*/
+python -m daedal.studies.tile build/signoff/puf_sky130/spec/read/*/
 signoff sim signoff/puf_sky130.toml footer --corner ff_cold
 ```
 
