@@ -6,14 +6,17 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ...devices import provider
-from ...kits import get_kit
-from ...netlist import read_devices
+from ...devices import DeviceError, provider
+from ...kits import KitError, get_kit
+from ...netlist import NetlistError, read_devices
+from ...primitives import PrimitiveError
 from . import amplifier, cell, column, rowbuf, tile
 
 BUILDERS = {"puf_cell": cell, "puf_column": column, "puf_rowbuf": rowbuf, "puf_sa": amplifier, "puf_tile": tile}
 # netlist that holds each layout's device sizes, where it is not the layout's own
 SIZES_FROM = {"puf_column": "puf_cell"}
+# errors raised on purpose, reported without a traceback
+REPORTED = (KitError, NetlistError, DeviceError, PrimitiveError)
 
 
 def build(kit_name, name, netlists, out, cache):
@@ -49,8 +52,13 @@ def main(argv=None):
     parser.add_argument("--cache", required=True, help="folder for generated devices")
     parser.add_argument("cells", nargs="+", choices=sorted(BUILDERS))
     args = parser.parse_args(argv)
-    for name in args.cells:
-        build(args.kit, name, args.netlists, args.out, args.cache)
+    try:
+        for name in args.cells:
+            build(args.kit, name, args.netlists, args.out, args.cache)
+    except REPORTED as error:
+        # fold Magic's multi-line log into the message line
+        print(" ".join(str(error).split()), file=sys.stderr)
+        return 1
     return 0
 
 
