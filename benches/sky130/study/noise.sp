@@ -14,7 +14,7 @@ xsa vdd 0 bl0 bl1 eq saen out outb puf_sa
 xleft vdd 0 farl bl0 eq saen outl outbl puf_sa
 xright vdd 0 bl1 farr eq saen outr outbr puf_sa
 
-* the amplifier alone, its inputs held by ideal sources at the bitline level
+* the amplifier alone, its inputs held by ideal sources at the bitline level, set after the first op
 vhold hl 0 dc {vbl} ac 1
 vholdr hr 0 {vbl}
 xalone vdd 0 hl hr eq saen outa outba puf_sa
@@ -24,6 +24,14 @@ iprobep 0 xalone.p dc 0 ac 1
 
 .control
 set num_threads=1
+* ngspice has no noise analysis with KLU, so this bench goes back to Sparse
+option sparse
+op
+
+* hold the lone amplifier's inputs at this point's bitline level
+let level = v(bl0)
+alter vhold dc = $&level
+alter vholdr dc = $&level
 op
 let value = 1000 * v(bl0)
 set bitline_mv = "$&value"
