@@ -346,7 +346,7 @@ def test_figures_without_chips_fail():
 
 
 def test_mc_figures_of_one_chip_fail():
-    with pytest.raises(metrics.MetricError, match="2 chips"):
+    with pytest.raises(ReadError, match="2 chips"):
         figures("mc", [chip({"point": "10110000", "nominal": "10110000"}, ladder(3e-6, 2))])
 
 

@@ -344,6 +344,8 @@ def figures(bench, chips):
     first = "point" if bench in ("mc", "bits") else ("a" if bench == "chal" else "first")
     smallest = min(chip.smallest_difference(first) for chip in chips)
     found = {}
+    if bench == "mc" and len(chips) < 2:
+        raise ReadError("the mc bench needs at least 2 chips for its uniqueness")
     if bench == "mc":
         point = [chip.response("point") for chip in chips]
         nominal = [chip.response("nominal") for chip in chips]
@@ -373,10 +375,14 @@ def main(argv=None):
     parser.add_argument("--config", required=True, help="signoff configuration, for its [spice] init lines")
     parser.add_argument("--noise", help="noise source table; without it the reads have no noise")
     parser.add_argument("--step", type=float, default=Timing.step, help="largest time step in seconds")
+    parser.add_argument("--seed-from-run", action="store_true",
+                        help="read one chip with the run's own seed, as the read bench does")
     args = parser.parse_args(argv)
     try:
         if not 1 <= args.chips < 100:
             raise ReadError(f"--chips {args.chips} is out of 1 to 99")
+        if args.seed_from_run and args.chips != 1:
+            raise ReadError("--seed-from-run reads exactly one chip")
         if args.bench == "mc" and args.chips < 2:
             raise ReadError("the mc bench needs at least 2 chips for its uniqueness")
         folder = Path(environment("SIGNOFF_DIR"))
@@ -392,7 +398,7 @@ def main(argv=None):
         reads = bench_reads(args.bench, vdd, temp, vnom)
         chips = []
         for chip in range(args.chips):
-            seed = chip_seed(sample_seed, chip)
+            seed = sample_seed if args.seed_from_run else chip_seed(sample_seed, chip)
             text = deck(header, netlist, seed, reads, noise, timing, netlist_text)
             result = run_chip(folder, f"chip{chip}", text, reads, init_lines)
             result.seed = seed
