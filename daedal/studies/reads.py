@@ -38,7 +38,7 @@ class Timing:
     overlap: float = 0.5e-9
     active: float = 4e-9
     window: float = 2.5e-9
-    step: float = 100e-12
+    step: float = 20e-12
 
     @property
     def eq_fall(self):

@@ -133,7 +133,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m daedal.studies.shortform",
                                      description="Trip points of every amplifier of one chip, short and full read")
     parser.add_argument("--config", required=True, help="signoff configuration, for its [spice] init lines")
-    parser.add_argument("--steps", default="100e-12", help="largest steps of the short read, comma separated")
+    parser.add_argument("--steps", default="20e-12", help="largest steps of the short read, comma separated")
     parser.add_argument("--iterations", type=int, default=ITERATIONS)
     args = parser.parse_args(argv)
     try:

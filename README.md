@@ -97,6 +97,11 @@ xschem needs `$HOME/.xschem`, which `scripts/netlist.sh` creates when it is miss
 | `daedal.studies.cell` | the figures of the cell study, read from the study runs |
 | `daedal.studies.amplifier` | the figures of the amplifier study, and sigma_D from the cell study |
 | `daedal.studies.tile` | the read bench's decision time from its waveform, and its energy from quiet currents and switched capacitance (`python -m daedal.studies.tile RUN...`) |
+| `daedal.studies.metrics` | uniqueness, uniformity, reliability, per-bit uniformity and challenge distance of a set of responses |
+| `daedal.studies.reads` | the command of the mc, bits and chal benches: one ngspice process for each chip, read from the idle state with seeded noise |
+| `daedal.studies.noisetable` | the noise sources of those benches, from the noise bench (`scripts/noise_table.sh sky130`) |
+| `daedal.studies.shortform` | trip points of every amplifier of one chip in the statistics benches' read and in the read bench's |
+| `daedal.studies.statistics` | checks of the statistics benches from their run folders (`python -m daedal.studies.statistics CHECK RUN...`, where CHECK is chal, repeat or settled) |
 
 A primitive takes the kit object and its sizes and returns a cell with named pins. Pins are labels on metal in the cell's own top level, because LVS reads only top-level labels.
 
