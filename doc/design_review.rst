@@ -180,6 +180,67 @@ Second review
      - The SG13G2 column bench, to come. SG13G2 takes the reverse
        short-channel loop, so the rail is only the fallback.
 
+Budget review
+-------------
+
+The tile's measured costs and the amplifier's misses changed the budgets, so
+one reviewer read the requirements and the revised plan and worked each case
+below as arithmetic on the plan's figures. The last column names the runs of
+the statistics benches that cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - About 1,150 chip reads a kit at 9 s, with a second load in every
+       two-point run, put both kits' CI past the hour.
+     - blocker
+     - A CI budget of 45 minutes on 8 cores for both kits, KLU, the short
+       read, one load for both reads of an mc chip.
+     - R10 below holds the measured parts.
+   * - B2
+     - A short read that starts from an operating point with EQ low leaves
+       the reset nodes at levels set by leakage, and one chip cannot show
+       an error of 0.3 sigma_D.
+     - serious
+     - The short read starts from the idle operating point, as the read
+       bench's settled read does, and is checked by the trip points of 8
+       amplifiers at three temperatures and by the read bench's chips.
+     - B2_RUN
+   * - B3
+     - trnoise draws new values at every run whatever the seed, and a white
+       source scaled to the .noise rms injects only part of it.
+     - serious
+     - One trrandom value a read at every bitline and latch input, with the
+       rms of the .noise analysis at that supply and temperature.
+     - B3_RUN
+   * - B4
+     - The loads' thermal noise needs an averaging time of at least
+       10^6 kT / (V_BL I_col) for 0.02 sigma_D, past the 10 ns read.
+     - serious
+     - Raise the bitline power through M5.
+     - The amplifier revision, to come.
+   * - B5
+     - The allocations of cells, noise and memory do not add up to 97.5 %,
+       and the offset drift has no budget.
+     - serious
+     - An allocation of cells 1.2 %, noise 0.85 %, offset drift 0.3 % and
+       memory 0.2 %, and a drift budget of 3 % of sigma_D.
+     - The amplifier revision, to come; the mc bench gives the total
+       (doc/puf/statistics.md).
+   * - B6
+     - A deck of several tiles loads far more slowly than the tiles one by
+       one, so a 16-tile deck spends minutes loading in every run.
+     - serious
+     - One ngspice process for each chip.
+     - B6_RUN
+
 Sense amplifier review
 ----------------------
 

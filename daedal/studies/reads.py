@@ -203,12 +203,15 @@ def deck(header, netlist, seed, reads, noise=None, timing=Timing(), netlist_text
     lines += ["* supply; PEN, the challenge, EQ and SAEN follow it",
               f"vdd vdd 0 dc {reads[0].vdd:g}",
               "vss vss 0 dc 0"]
+
+    # edges in plain PWL sources, so that they set breakpoints; a pwl(time) inside a B-source sets none
+    lines += [f"vrise rise 0 pwl(0 0 {timing.rise:g} 0 {rise_end:g} 1)",
+              f"veqc eqc 0 pwl(0 1 {timing.eq_fall:g} 1 {eq_end:g} 0)",
+              f"vsac sac 0 pwl(0 1 {timing.sense:g} 1 {sense_end:g} 0)"]
     for row in range(ROWS):
         lines.append(f"vs{row} s{row} 0 dc {int(row in reads[0].rows)}")
-        lines.append(f"bc{row} c{row} 0 v = v(vdd) * v(s{row}) * pwl(time, 0, 0, {timing.rise:g}, 0, "
-                     f"{rise_end:g}, 1, 1, 1)")
-    lines += [f"beq equ 0 v = v(vdd) * pwl(time, 0, 1, {timing.eq_fall:g}, 1, {eq_end:g}, 0, 1, 0)",
-              f"bsa saen 0 v = v(vdd) * pwl(time, 0, 1, {timing.sense:g}, 1, {sense_end:g}, 0, 1, 0)", ""]
+        lines.append(f"bc{row} c{row} 0 v = v(vdd) * v(s{row}) * v(rise)")
+    lines += ["beq equ 0 v = v(vdd) * v(eqc)", "bsa saen 0 v = v(vdd) * v(sac)", ""]
     challenge = " ".join(f"c{row}" for row in range(ROWS))
     outputs = " ".join(f"r{bit}" for bit in range(BITS))
     lines += ["* the tile and a register input on every response bit",

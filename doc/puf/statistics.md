@@ -1,0 +1,51 @@
+# SKY130 PUF statistics
+
+The statistics benches measure the response quality of the extracted tile as section 2.4 of the thesis *Current Mode, Array-Based Physical Unclonable Function Circuit* defines it, with rows 0 to 7 active. A chip is one mismatch draw of the whole extracted tile. Every chip is simulated in an ngspice process of its own, because the kit's models make a deck of several tiles load far more slowly than the same tiles one by one, and each process reads its chip once or twice.
+
+| bench | chips a run | runs | reads of each chip | prints | rows |
+|---|---|---|---|---|---|
+| mc | 4 | 16 samples at each corner of the supply and temperature box (tt) | at the point, then at 1.8 V and 27 C | reliability_pct, uniqueness_pct, uniformity_pct | reliability, uniqueness, uniformity |
+| bits | 16 | 16 samples at tt | one, at 1.8 V and 27 C | uniformity_bit0_pct to uniformity_bit7_pct | uniformity_bit0 to uniformity_bit7 |
+| chal | 4 | 8 samples at tt | challenge A (rows 0 to 7), then challenge B (rows 4 to 11) | challenge_distance_pct | challenge_distance |
+
+Every bench also prints min_dv_uv, the smallest bitline difference at the sense edge among its chips' first reads, and unsettled_bits, the number of outputs that are not within 10 % of a rail at the end of the read. The figures are computed by `daedal.studies.metrics` from the responses. Uniqueness is the average Hamming distance between every pair of chips of a run, reliability is 100 % less the average distance between a chip's response at the point and at the nominal, and the challenge distance is the average distance between one chip's responses to A and to B, each over the 8 bits.
+
+## The read
+
+Each chip's deck holds the extracted tile, the run's model header inlined with the seed of that chip (100 times the run's seed plus the chip's number), a 2 fF register load on every response bit, and the controls. PEN, the challenge rows, EQ and SAEN follow the supply node, so one `alter` of the supply moves all of them. The read starts from the operating point of the idle tile (EQ and SAEN high, every row off), which is the state before the challenge edge of the read bench's settled read, and then follows the read bench's timing:
+
+| time | event |
+|---|---|
+| 0.05 ns | the challenge rows rise (50 ps edges throughout) |
+| 0.55 ns | EQ falls |
+| 4.05 ns | SAEN falls |
+| 6.60 ns | the response bits are read, and the transient ends |
+
+The largest time step is 20 ps. The bit is the level of the R output, and the bitline levels are recorded at the sense edge. The second read of an mc chip is reached with `option temp = 27` and an `alter` of the supply to the nominal, without `reset`, so the deck is loaded once and the mismatch stays. A transistor at 125 C reached this way gave the same drain current as a fresh run with `.temp 125` to seven digits, and an `alter` of the supply to 1.62 V the same as a fresh run at 1.62 V.
+
+The command is `python -m daedal.studies.reads BENCH --chips N --config signoff/puf_sky130.toml --noise benches/sky130/noise_sources.csv`. signoff runs it once for every corner and sample, with the run's header and extracted netlist. It writes the configuration's `[spice]` init lines to the run folder's `.spiceinit`, because signoff does not give a command those lines, and a seed option inside an included file is ignored by ngspice (each run would then draw new mismatch), so the header is inlined. It fails when a deck does not finish, when ngspice reports an error, or when a bit or a bitline level is missing or garbled, and it writes every chip's responses and bitline levels to `responses.csv` in the run folder.
+
+## Noise
+
+A plain transient has no device noise, so the deck adds one Gaussian value for each read at every bitline and at both latch inputs (P and Q) of every amplifier. Each source is a unit `trrandom` voltage, held for longer than the read, that drives a transconductance whose gain is the rms current of that source at the read's supply and temperature. A new `tran` draws new values, and the same seed draws the same values, so the two reads of an mc chip see independent noise on the same mismatch, and a run repeats exactly. The value drawn at the first time step holds through the read. The operating point sees the previous value, which does not matter because EQ holds the bitlines and shorts P to Q until 0.55 ns.
+
+The rms currents come from the amplifier study's noise bench (`.noise` from 1 MHz to 100 GHz on two extracted columns and an amplifier, with the lone amplifier's inputs held at the bitline level), divided by the resistance that the node sees. `scripts/noise_table.sh sky130` runs the bench at tt at three supplies and three temperatures and writes `benches/sky130/noise_sources.csv`. At tt, 1.8 V and 125 C the sources are 61.8 nA at a bitline and 12.3 nA at a latch input, the same as in the amplifier study, whose repeated reads with these sources gave an input-referred noise of 35 nA against 37.3 nA from `.noise`.
+
+## Checks of the method
+
+FIGURES
+
+## Figures
+
+FIGURES
+
+## Running the benches
+
+```
+signoff sim signoff/puf_sky130.toml mc -j 8
+signoff sim signoff/puf_sky130.toml bits -j 8
+signoff sim signoff/puf_sky130.toml chal -j 8
+python -m daedal.studies.statistics chal build/signoff/puf_sky130.sim.chal/spec/chal/*/
+```
+
+`signoff run` runs the three benches for their rows.
