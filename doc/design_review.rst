@@ -44,7 +44,9 @@ First review
        seeds, at most 2 % at each box corner.
      - ``make study KIT=sky130``: the cell_mc bench, 100 seeds of 16 cells at
        tt and four other processes (doc/puf/cell_study.md, bit error). The
-       mc bench's reliability row follows with the tile.
+       mc bench of ``signoff run`` on the extracted tile, 16 samples of 4
+       chips at each box corner: reliability 95.5 % at -40 C and 1.62 V,
+       the worst point (doc/puf/statistics.md).
    * - R3
      - At tt, 1.62 V and -40 C, M2 has 129 mV of V_DS against 151 mV of
        V_DSAT and sits in triode.
@@ -75,8 +77,9 @@ First review
        challenge_distance row and the correct_8rows stretch row.
      - The cell_mc bench's spread (doc/puf/cell_study.md); the amplifier
        study's offset bench, 32 samples at four corners; the pair bench of
-       ``signoff run`` (correct_8rows, 64 samples). The chal bench follows
-       with the tile.
+       ``signoff run`` (correct_8rows, 64 samples). The chal bench of
+       ``signoff run``, 8 samples of 4 chips: challenge distance 30.1 %
+       against 33.2 % for ideal comparators on the same chips.
    * - R6
      - A shared imbalance of 0.1 sigma_D moves every bit to 54 % and fails a
        per-bit uniformity row one time in five.
@@ -84,8 +87,9 @@ First review
      - An imbalance budget of 0.03 sigma_D, equal output loads and dummy
        inputs loaded like inner ones.
      - The amplifier study's trip bench, beside a dummy and inner, at the
-       seven corners (doc/puf/amplifier.md, figures). The bits bench follows
-       with the tile.
+       seven corners (doc/puf/amplifier.md, figures). The bits bench of
+       ``signoff run``, 256 chips: every bit between 41.8 % (bit 7) and
+       55.5 % (bit 5).
    * - R7
      - The thesis form moves -52 % and +77 % over the supply on SG13G2, and
        two of three length-ratio sizings had a second operating point.
@@ -107,7 +111,9 @@ First review
        tile reads under 95 % 21 % of the time.
      - serious
      - 16 samples of 4 chips and a design target of 97.5 %.
-     - The mc bench, to come.
+     - The mc bench of ``signoff run``: 95.5 % at -40 C and 1.62 V,
+       95.7 % at -40 C and 1.98 V, 97.3 % and 97.5 % at 125 C, so the
+       row holds and the target does not at -40 C.
    * - R10
      - The CI estimate left out the mirror fault's 256 evaluations and
        assumed 3 s per evaluation where a probe took 12 s.
@@ -157,8 +163,10 @@ Second review
      - ``python3 scripts/noise_flip.py 0.18`` (10^6 bits, seed 1) gives
        8.04 % against 8.00 % in closed form. The amplifier study's noise
        bench (.noise) and its noisereads bench at tt and 125 C
-       (doc/puf/amplifier.md, noise). The mc bench's noise sources follow
-       with the tile.
+       (doc/puf/amplifier.md, noise). The mc, bits and chal benches hold a
+       seeded source at every bitline and latch input; two noisy reads of
+       64 chips at tt, 1.62 V and 125 C differ in 2.15 +- 0.64 % of bits
+       (the repeat bench, doc/puf/statistics.md).
    * - S2
      - After 0.5 ns of equalization with a 0.1 ns time constant, 12 mV is
        left between the latch outputs against a 3 mV spread, so a read can
@@ -212,14 +220,17 @@ the statistics benches that cover them.
      - The short read starts from the idle operating point, as the read
        bench's settled read does, and is checked by the trip points of 8
        amplifiers at three temperatures and by the read bench's chips.
-     - B2_RUN
+     - The shortcheck bench at -40, 27 and 125 C and the settled bench on
+       the read bench's 28 chips (doc/puf/statistics.md, checks).
    * - B3
      - trnoise draws new values at every run whatever the seed, and a white
        source scaled to the .noise rms injects only part of it.
      - serious
      - One trrandom value a read at every bitline and latch input, with the
        rms of the .noise analysis at that supply and temperature.
-     - B3_RUN
+     - tests/test_study_reads.py (two reads draw different values on the
+       same mismatch, and a seed run twice gives the same bits); the repeat
+       bench, 2.15 +- 0.64 % against the amplifier study's 1.95 %.
    * - B4
      - The loads' thermal noise needs an averaging time of at least
        10^6 kT / (V_BL I_col) for 0.02 sigma_D, past the 10 ns read.
@@ -239,7 +250,11 @@ the statistics benches that cover them.
        one, so a 16-tile deck spends minutes loading in every run.
      - serious
      - One ngspice process for each chip.
-     - B6_RUN
+     - daedal.studies.reads runs one process for each chip. With the kit's
+       compatibility mode (``set ngbehavior=hsa`` in the ``[spice]`` init
+       lines) the extracted tile's subcircuit and parameter expansion takes
+       4.2 s instead of 51.6 s (tt, seed 1, one process alone), with the same
+       figures to every printed digit in the read bench.
 
 Sense amplifier review
 ----------------------
@@ -405,7 +420,8 @@ and a conditioning read forced by currents into the bitlines.
      - Nine columns. BLD joins only the dummies' outer inputs, so it
        carries two loads like a bitline but no current, and the
        beside-dummy imbalance of the amplifier study stays.
-     - LVS of puf_tile; the bits bench will show the edge bits.
+     - LVS of puf_tile; the bits bench of ``signoff run`` (256 chips):
+       bit 0 reads 50.8 % and bit 7 41.8 % ones.
    * - T5
      - t_act of 6 ns left 1.3 ns of decision margin and cost about 2.6 pJ
        a cycle for every ns.
@@ -432,7 +448,8 @@ and a conditioning read forced by currents into the bitlines.
      - serious
      - Not fixed. The output inverters isolate the latch, and the amplifier
        study bounds unequal output loads at 0.007 sigma_D (A10).
-     - The bits bench, to come.
+     - The bits bench of ``signoff run``: every bit between 41.8 and
+       55.5 % ones over 256 chips.
    * - T9
      - The CPU time per evaluation was not addressed and the first probe
        took 12 s.

@@ -6,7 +6,7 @@ Every cell is drawn twice: as an xschem schematic with the kit's symbols, and as
 
 ## Status
 
-The SKY130 current cell, column, sense amplifier, row buffer and the whole tile are drawn and pass DRC, LVS and extraction, and the column meets the current_change row at all seven corners. The read bench measures the decision and energy rows on the extracted tile, and both stay open because a read that follows an opposite read differs in one bit in 3 of 28 runs. The statistics benches (mc, bits, chal) are still to come, and every open item is a row of `signoff/pending`.
+The SKY130 current cell, column, sense amplifier, row buffer and the whole tile are drawn and pass DRC, LVS and extraction, and the column meets the current_change row at all seven corners. The statistics benches (mc, bits, chal) read the extracted tile one chip at a time with seeded read noise and meet the reliability, uniqueness, uniformity, per-bit uniformity and challenge_distance rows, and the wide_bitline_mirror fault is caught by the bit-3 row (`doc/puf/statistics.md`). The read bench measures the decision and energy rows on the extracted tile, and both stay open because a read that follows an opposite read differs in one bit in 3 of 28 runs. Every open item is a row of `signoff/pending`.
 
 | cell | schematic | layout | drc, lvs, pex |
 |---|---|---|---|
@@ -61,6 +61,7 @@ make test             # pytest, every view, and signoff for each kit
 make png              # redraw doc/images from the built layouts
 make study KIT=sky130 # the cell study, outside CI, into build/study/sky130/
 make amplifier-study KIT=sky130 # the amplifier study, outside CI
+make statistics-study KIT=sky130 # checks of the statistics benches, after make test
 ```
 
 `make` installs the package `daedal` into a virtual environment in `build/venv`, which sees the system's klayout module. Netlists go to `build/KIT/netlist/`, layouts to `build/KIT/gds/`, and the devices that Magic generates are kept in `build/KIT/devices/`, one file for each distinct size. `make test` is the command that CI runs (`.ci/run`), and it fails when pytest or a sign-off run fails.
