@@ -14,8 +14,8 @@ from .reads import (BITS, COLUMNS, ROWS, CHALLENGE_A, ReadError, Timing, chip_se
 
 # bits decided by disjoint bitline pairs: bit b compares BL b with BL b+1
 PARITIES = {"even": (0, 2, 4, 6), "odd": (1, 3, 5, 7)}
-SPAN = 4e-6
-ITERATIONS = 12
+SPAN = 8e-6
+ITERATIONS = 13
 
 
 @dataclass(frozen=True)
