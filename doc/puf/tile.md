@@ -90,4 +90,4 @@ python -m daedal.studies.tile build/signoff/puf_sky130/spec/read/*/
 signoff sim signoff/puf_sky130.toml footer --corner ff_cold
 ```
 
-One read run holds two transients of the extracted tile. At tt, sample 1, the first transient took 29.9 s of analysis (1,114 time points with the bench's 10 ps largest step) and loading the deck took 46 s (37 s of it in subcircuit and parameter expansion), by `rusage all` after the transient in the run's own deck under `ngspice -b`. A transient with a 50 ps largest step took 8.3 s (ff_hot, sample 2). The 28 runs of the read bench took 6.5 minutes on 7 cores.
+One read run holds two transients of the extracted tile. At tt, sample 1, the first transient took 29.9 s of analysis (1,114 time points with the bench's 10 ps largest step) and loading the deck took 46 s (37 s of it in subcircuit and parameter expansion), by `rusage all` after the transient in the run's own deck under `ngspice -b`. A transient with a 50 ps largest step took 8.3 s (ff_hot, sample 2). The 28 runs of the read bench took 6.5 minutes on 7 cores. Those figures were taken with the Sparse solver and without the kit's compatibility mode. The configuration now selects KLU (`options = "klu"`) and sets `set ngbehavior=hsa` in its `[spice]` init lines, which the kit's own ngspice start-up file also sets. With both, the subcircuit and parameter expansion of the extracted tile takes about 4 s instead of about 50 s, and the 28 runs give the same responses, the same differing bits and the same decision and energy figures to every printed digit as with Sparse and without the mode (`signoff sim signoff/puf_sky130.toml read`, compared run by run).
