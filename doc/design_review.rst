@@ -120,11 +120,20 @@ First review
      - serious
      - About 1,150 evaluations per kit at 3 s each, from the biased operating
        point with coarse steps.
-     - One transient of the extracted tile (the read bench at tt, sample 1,
-       ``rusage all`` after ``tran`` under ``ngspice -b`` in its run folder)
-       takes 29.9 s of analysis with a 10 ps largest step and 8.3 s with
-       50 ps, plus 46 s to load the deck, against the 3 s budget. The mc and
-       bits benches are not built yet.
+     - Fresh clone, empty HOME, ``CI=true``, ``/usr/bin/time -v bash
+       .ci/run`` on 8 cores. Before (commit f6e4515, Sparse, no statistics
+       benches): 8 min 1 s and 53.6 CPU minutes. After (this change, KLU
+       and ``set ngbehavior=hsa``, with the mc, bits and chal benches and the
+       mirror fault): CI_AFTER. Per chip with 8 processes at once (the
+       command logs of ``signoff run``): an mc chip, one load and two reads,
+       26.2 s on average (256 chips, 6,701 CPU seconds); a bits chip 14.7 s
+       (256 chips, 3,763 s); a chal chip 25.0 s (32 chips, 799 s). One read
+       is about 9 s of analysis with the 20 ps step that the trip-point
+       check needs, and loading the tile takes about 5 s. The SKY130 part
+       misses its 22-minute share of the 45-minute budget. The operating
+       point takes about 1.3 s of a read (0.6 s with ``option noopiter``,
+       same solution). Starting it from a stored solution and giving the
+       read bench a short settled read were not tried.
    * - R11
      - ff_cold, not ff_hot, is the energy corner, with 2.05 to 2.2 times the
        tt cell current.
@@ -211,7 +220,7 @@ the statistics benches that cover them.
      - blocker
      - A CI budget of 45 minutes on 8 cores for both kits, KLU, the short
        read, one load for both reads of an mc chip.
-     - R10 below holds the measured parts.
+     - R10 in the first table holds the measured parts.
    * - B2
      - A short read that starts from an operating point with EQ low leaves
        the reset nodes at levels set by leakage, and one chip cannot show

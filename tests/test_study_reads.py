@@ -449,10 +449,22 @@ def test_deck_challenge_rows():
     text = deck(HEADER, "/cells.spice", 7, reads, netlist_text=NETLIST_TEXT)
     blocks = read_blocks(text)
     for label, active in (("a", range(0, 8)), ("b", range(4, 12))):
-        rows = alter_values(blocks[label], r"vs(\d+) dc")
-        assert rows == {str(row): 1.0 if row in active else 0.0 for row in range(16)}, label
-    # the row selects start with challenge A
-    assert re.findall(r"^vs(\d+) s\d+ 0 dc 1$", text, re.MULTILINE) == [str(row) for row in range(8)]
+        # second word of each row pulse is its high level
+        rows = {match.group(1): float(match.group(2)) for match in
+                re.finditer(r"^alter @vc(\d+)\[pulse\] = \[ 0 (\S+) ", blocks[label], re.MULTILINE)}
+        assert rows == {str(row): 1.8 if row in active else 0.0 for row in range(16)}, label
+    # the sources start with challenge A
+    assert re.findall(r"^vc(\d+) c\d+ 0 pulse\(0 1\.8 ", text, re.MULTILINE) == [str(row) for row in range(8)]
+
+
+def test_deck_controls_follow_each_read_supply():
+    blocks = read_blocks(deck(HEADER, "/cells.spice", 7, bench_reads("mc", 1.62, -40.0, 1.8),
+                              netlist_text=NETLIST_TEXT))
+    for label, supply in (("point", "1.62"), ("nominal", "1.8")):
+        assert f"alter @veq[pulse] = [ {supply} 0 5.5e-10 " in blocks[label]
+        assert f"alter @vsa[pulse] = [ {supply} 0 4.05e-09 " in blocks[label]
+        assert f"alter @vc0[pulse] = [ 0 {supply} 5e-11 " in blocks[label]
+        assert "alter @vc15[pulse] = [ 0 0 5e-11 " in blocks[label]
 
 
 def test_deck_noise_point_missing_fails():

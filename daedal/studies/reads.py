@@ -177,6 +177,17 @@ def latch_node(netlist_text, amplifier, name):
     raise ReadError(f"the tile holds no amplifier {amplifier} with a node {name}")
 
 
+def pulses(read, timing):
+    """Pulse parameters of the controls for one read: rows rise, EQ and SAEN fall, at the read's supply"""
+    hold, period = 1.0, 2.0
+
+    def edge(start, first, second):
+        return f"{first:g} {second:g} {start:g} {timing.edge:g} {timing.edge:g} {hold:g} {period:g}"
+
+    return {"rise": [edge(timing.rise, 0, read.vdd if row in read.rows else 0) for row in range(ROWS)],
+            "eq": edge(timing.eq_fall, read.vdd, 0), "sense": edge(timing.sense, read.vdd, 0)}
+
+
 def check_bitlines(netlist_text):
     # a source on a node the tile lacks would float a new node and pass without an error
     missing = [f"bl{column}" for column in range(COLUMNS)
@@ -196,22 +207,17 @@ def deck(header, netlist, seed, reads, noise=None, timing=Timing(), netlist_text
     lines = ["PUF tile decision reads of one chip", header_with_seed(header, seed).rstrip(),
              f".include {netlist}", ""]
 
-    # supply, enable and controls that follow the supply
-    rise_end = timing.rise + timing.edge
-    eq_end = timing.eq_fall + timing.edge
-    sense_end = timing.sense + timing.edge
-    lines += ["* supply; PEN, the challenge, EQ and SAEN follow it",
+    # supply and controls
+    first = pulses(reads[0], timing)
+    lines += ["* supply, and PEN tied to it",
               f"vdd vdd 0 dc {reads[0].vdd:g}",
-              "vss vss 0 dc 0"]
+              "vss vss 0 dc 0", "",
+              "* challenge, EQ and SAEN; each read sets their levels to its supply"]
 
-    # edges in plain PWL sources, so that they set breakpoints; a pwl(time) inside a B-source sets none
-    lines += [f"vrise rise 0 pwl(0 0 {timing.rise:g} 0 {rise_end:g} 1)",
-              f"veqc eqc 0 pwl(0 1 {timing.eq_fall:g} 1 {eq_end:g} 0)",
-              f"vsac sac 0 pwl(0 1 {timing.sense:g} 1 {sense_end:g} 0)"]
+    # plain sources: a B-source control stalled the time step at the EQ edge in 3 of 64 runs
     for row in range(ROWS):
-        lines.append(f"vs{row} s{row} 0 dc {int(row in reads[0].rows)}")
-        lines.append(f"bc{row} c{row} 0 v = v(vdd) * v(s{row}) * v(rise)")
-    lines += ["beq equ 0 v = v(vdd) * v(eqc)", "bsa saen 0 v = v(vdd) * v(sac)", ""]
+        lines.append(f"vc{row} c{row} 0 pulse({first['rise'][row]})")
+    lines += [f"veq equ 0 pulse({first['eq']})", f"vsa saen 0 pulse({first['sense']})", ""]
     challenge = " ".join(f"c{row}" for row in range(ROWS))
     outputs = " ".join(f"r{bit}" for bit in range(BITS))
     lines += ["* the tile and a register input on every response bit",
@@ -236,8 +242,10 @@ def deck(header, netlist, seed, reads, noise=None, timing=Timing(), netlist_text
     sample = timing.stop - timing.step
     for index, read in enumerate(reads):
         lines += ["", f"* read {index}: {read.label}", f"option temp = {read.temp:g}", f"alter vdd dc = {read.vdd:g}"]
+        levels = pulses(read, timing)
         for row in range(ROWS):
-            lines.append(f"alter vs{row} dc = {int(row in read.rows)}")
+            lines.append(f"alter @vc{row}[pulse] = [ {levels['rise'][row]} ]")
+        lines += [f"alter @veq[pulse] = [ {levels['eq']} ]", f"alter @vsa[pulse] = [ {levels['sense']} ]"]
         if noise is not None:
             point = noise_at(noise, read.vdd, read.temp)
             for column in range(COLUMNS):
@@ -262,10 +270,8 @@ def parse_log(text, reads, vdds):
     """Bits, unsettled outputs and sense-edge bitlines of each read from an ngspice log"""
     if "reads done" not in text:
         raise ReadError("the log does not end its reads; the simulation failed")
-    for pattern in (r"^\s*Error\b", r"\berror:", r"simulation interrupted", r"doAnalyses: "):
-        found = re.search(pattern, text, re.IGNORECASE | re.MULTILINE)
-        if found:
-            line = text[text.rfind("\n", 0, found.start()) + 1:text.find("\n", found.start())]
+    for line in text.splitlines():
+        if re.search(r"^\s*Error\b|\berror:|simulation interrupted|doAnalyses: |aborted", line, re.IGNORECASE):
             raise ReadError(f"the log reports an error: {line.strip()}")
     outputs, bitlines = {}, {}
     for kind, index, position, value in re.findall(rf"^(output|bitline) (\d+) (\d+) (\S+)\s*$", text, re.MULTILINE):

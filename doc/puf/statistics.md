@@ -37,14 +37,14 @@ Each check below was run once, through `signoff sim` on the extracted tile, and 
 
 | check | result | run |
 |---|---|---|
-| trip points of all 8 amplifiers of one chip, short read against the read bench's settled read (10 ps step) | SHORTCHECK | `signoff sim signoff/puf_sky130.toml shortcheck --corner tt --at temp=-40,27,125 --samples 2` |
+| trip points of all 8 amplifiers of one chip, short read against the read bench's settled read (10 ps step) | the largest difference over the 8 amplifiers is 2.0 and 5.9 nA at -40 C (samples 1 and 2), 3.9 and 2.0 nA at 27 C and 2.0 nA in both samples at 125 C, against 0.01 sigma_D of 10.9 nA at tt and 27 C and 8.1 nA at tt and 125 C (doc/puf/sigma_d_sky130.csv) | `signoff sim signoff/puf_sky130.toml shortcheck --corner tt --at temp=-40,27,125 --samples 2`; -40 C was run again after the search was widened to 8 uA, because bit 3 of sample 1 trips past 4 uA there |
 | the read bench's 28 chips, short read without noise against the read bench's settled read | 2 of 224 bits differ: bit 3 of sample 2 at ss_cold and at ff_cold, the same amplifier of the same chip, whose bitline difference is -2.0 mV and whose output had not reached its rail 2.5 ns after the sense edge at ss_cold. The read bench's back-to-back check flags the same bit (doc/puf/tile.md). | `signoff sim signoff/puf_sky130.toml settled --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,sf,fs --samples 4` against the read bench of `signoff run` |
 | two reads of the same 64 chips at tt, 1.62 V and 125 C, with noise | 11 of 512 bits differ, 2.15 % with a binomial error of 0.64 %, against 1.95 % that the amplifier study's repeated reads give for its input-referred noise of 35 nA | `signoff sim signoff/puf_sky130.toml repeat --corner tt --at vdd=1.62 --at temp=125 --samples 16` |
 | challenge distance against ideal comparators on the bitline levels at the sense edge, the same 32 chips | 30.08 % by the bench, 33.20 % by ideal comparators (the thesis's 33 % for independent bits); the amplifiers follow the ideal comparators in 89.5 % of bits, which is what a random offset of about 0.36 sigma_D gives | `python -m daedal.studies.statistics chal` on the chal runs of `signoff run` |
 | the metrics | a 3-chip example worked by hand, and sets just inside and just outside each limit of the rows | tests/test_study_metrics.py |
 | KLU against Sparse | the 28 runs of the read bench give the same responses, the same differing bits and the same decision and energy figures to every printed digit | the read bench under `signoff sim` with and without `options = "klu"` |
 
-The short read's trip points agree with the read bench's to 0.02 nA when both take a 10 ps step, because from the idle operating point on the two decks simulate the same circuit with the same waveforms. The largest step alone sets the difference. At 100 ps the worst amplifier moved by 9.8 to 29 nA (0.010 to 0.024 sigma_D), at 50 ps by 11.7 nA at 27 C, with `trtol=1` at 100 ps by 21.5 nA at -40 C, and at 20 ps by at most 5.9 nA at -40 C, so the benches take 20 ps. A first short read started from the operating point with the challenge applied and EQ high, as the plan proposed, and missed by up to 101 nA (0.09 sigma_D) at 27 C. It skips the switch-on of the cells' output branches, which the read bench's 4 ns of activation does not finish (the output switch item of the cell study), and the error grows with the amplifier's trip point.
+At 27 C (sample 1) the short read's trip points agree with the read bench's to 0.02 nA when both take a 10 ps step, because from the idle operating point on the two decks simulate the same circuit with the same waveforms. The largest step alone sets the difference. At 100 ps the worst amplifier moved by 9.8 to 29 nA over the three temperatures, at 50 ps by 11.7 nA at 27 C, and with `trtol=1` at 100 ps by 21.5 nA at -40 C, so the benches take 20 ps, which costs about twice the analysis of 100 ps. A first short read started from the operating point with the challenge already applied and EQ high, and missed by up to 101 nA (0.09 sigma_D) at 27 C, because it skips the switch-on of the cells' output branches, which the read bench's 4 ns of activation does not finish (the output switch item of the cell study). Its error grew with the amplifier's trip point.
 
 ## Figures
 
