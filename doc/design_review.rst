@@ -124,10 +124,13 @@ First review
        .ci/run`` on 8 cores. Before (commit f6e4515, Sparse, no statistics
        benches): 8 min 1 s and 53.6 CPU minutes. After (this change, KLU
        and ``set ngbehavior=hsa``, with the mc, bits and chal benches and the
-       mirror fault): CI_AFTER. Per chip with 8 processes at once (the
-       command logs of ``signoff run``): an mc chip, one load and two reads,
-       26.2 s on average (256 chips, 6,701 CPU seconds); a bits chip 14.7 s
-       (256 chips, 3,763 s); a chal chip 25.0 s (32 chips, 799 s). One read
+       mirror fault, commit 9dacee9): 36 min 38 s and 234 CPU minutes, of
+       which signoff's spec check took 1,377 s, its faults check 779 s and
+       DRC 92 s. The wall time is under the hour of the requirement. Per chip with 8 processes at once (the
+       command logs of that run): an mc chip, one load and two reads,
+       20.2 s on average (256 chips, 5,175 CPU seconds); a bits chip 12.9 s
+       (256 chips, 3,304 s, and as much again for the mirror fault); a chal
+       chip 20.4 s (32 chips, 654 s). One read
        is about 9 s of analysis with the 20 ps step that the trip-point
        check needs, and loading the tile takes about 5 s. The SKY130 part
        misses its 22-minute share of the 45-minute budget. The operating

@@ -12,7 +12,7 @@ Every bench also prints min_dv_uv, the smallest bitline difference at the sense 
 
 ## The read
 
-Each chip's deck holds the extracted tile, the run's model header inlined with the seed of that chip (100 times the run's seed plus the chip's number), a 2 fF register load on every response bit, and the controls. PEN, the challenge rows, EQ and SAEN follow the supply node, so one `alter` of the supply moves all of them. The read starts from the operating point of the idle tile (EQ and SAEN high, every row off), which is the state before the challenge edge of the read bench's settled read, and then follows the read bench's timing:
+Each chip's deck holds the extracted tile, the run's model header inlined with the seed of that chip (100 times the run's seed plus the chip's number), a 2 fF register load on every response bit, and the controls. The read starts from the operating point of the idle tile (EQ and SAEN high, every row off), which is the state before the challenge edge of the read bench's settled read, and then follows the read bench's timing:
 
 | time | event |
 |---|---|
@@ -22,6 +22,8 @@ Each chip's deck holds the extracted tile, the run's model header inlined with t
 | 6.60 ns | the response bits are read, and the transient ends |
 
 The largest time step is 20 ps. The bit is the level of the R output, and the bitline levels are recorded at the sense edge. The second read of an mc chip is reached with `option temp = 27` and an `alter` of the supply to the nominal, without `reset`, so the deck is loaded once and the mismatch stays. A transistor at 125 C reached this way gave the same drain current as a fresh run with `.temp 125` to seven digits, and an `alter` of the supply to 1.62 V the same as a fresh run at 1.62 V.
+
+PEN is tied to the supply, and the challenge rows, EQ and SAEN come from plain pulse sources whose levels each read sets to its own supply with `alter`. An earlier form of the same edges, a B-source that multiplied the supply by a PWL source, stalled the time step at the EQ edge in 3 of the 64 mc runs at -40 C and 1.62 V; the pulse sources completed all 16 samples of that point (`signoff sim signoff/puf_sky130.toml mc --corner tt --at vdd=1.62 --at temp=-40 --samples 16`).
 
 The command is `python -m daedal.studies.reads BENCH --chips N --config signoff/puf_sky130.toml --noise benches/sky130/noise_sources.csv`. signoff runs it once for every corner and sample, with the run's header and extracted netlist. It writes the configuration's `[spice]` init lines to the run folder's `.spiceinit`, because signoff does not give a command those lines, and a seed option inside an included file is ignored by ngspice (each run would then draw new mismatch), so the header is inlined. It fails when a deck does not finish, when ngspice reports an error, or when a bit or a bitline level is missing or garbled, and it writes every chip's responses and bitline levels to `responses.csv` in the run folder.
 
@@ -42,13 +44,25 @@ Each check below was run once, through `signoff sim` on the extracted tile, and 
 | two reads of the same 64 chips at tt, 1.62 V and 125 C, with noise | 11 of 512 bits differ, 2.15 % with a binomial error of 0.64 %, against 1.95 % that the amplifier study's repeated reads give for its input-referred noise of 35 nA | `signoff sim signoff/puf_sky130.toml repeat --corner tt --at vdd=1.62 --at temp=125 --samples 16` |
 | challenge distance against ideal comparators on the bitline levels at the sense edge, the same 32 chips | 30.08 % by the bench, 33.20 % by ideal comparators (the thesis's 33 % for independent bits); the amplifiers follow the ideal comparators in 89.5 % of bits, which is what a random offset of about 0.36 sigma_D gives | `python -m daedal.studies.statistics chal` on the chal runs of `signoff run` |
 | the metrics | a 3-chip example worked by hand, and sets just inside and just outside each limit of the rows | tests/test_study_metrics.py |
-| KLU against Sparse | the 28 runs of the read bench give the same responses, the same differing bits and the same decision and energy figures to every printed digit | the read bench under `signoff sim` with and without `options = "klu"` |
+| KLU and the compatibility mode against Sparse | the 28 runs of the read bench give the same responses, the same differing bits and the same decision and energy figures to every printed digit | the read bench of `.ci/run` at commit f6e4515 (Sparse), `signoff sim` of the read bench with KLU alone (a copy of the configuration, not kept), and `signoff run` with both |
 
 At 27 C (sample 1) the short read's trip points agree with the read bench's to 0.02 nA when both take a 10 ps step, because from the idle operating point on the two decks simulate the same circuit with the same waveforms. The largest step alone sets the difference. At 100 ps the worst amplifier moved by 9.8 to 29 nA over the three temperatures, at 50 ps by 11.7 nA at 27 C, and with `trtol=1` at 100 ps by 21.5 nA at -40 C, so the benches take 20 ps, which costs about twice the analysis of 100 ps. A first short read started from the operating point with the challenge already applied and EQ high, and missed by up to 101 nA (0.09 sigma_D) at 27 C, because it skips the switch-on of the cells' output branches, which the read bench's 4 ns of activation does not finish (the output switch item of the cell study). Its error grew with the amplifier's trip point.
 
 ## Figures
 
-FIGURES
+The figures below come from `signoff run signoff/puf_sky130.toml` in `.ci/run` on a fresh clone of commit 9dacee9, with signoff's fixed sample numbers 1 to 16, so chip c of sample s has the seed 100 s + c. Each row is the mean over its samples, as the specification asks.
+
+| row | limit | figure | point |
+|---|---|---|---|
+| reliability | at least 95 % | 95.31 % | tt, 1.62 V, -40 C (64 chips); 95.51 % at 1.98 V and -40 C, 97.27 % at 1.62 V and 125 C, 96.48 % at 1.98 V and 125 C |
+| uniqueness | 40 to 60 % | 45.83 to 46.88 % | the four box corners |
+| uniformity | 40 to 60 % | 48.24 to 49.22 % | the four box corners |
+| uniformity_bit0 to bit7 | 40 to 60 % | 41.80 % (bit 7) to 55.47 % (bit 5); bit 0 50.78, bit 1 52.34, bit 2 44.14, bit 3 51.56, bit 4 46.09, bit 6 48.44 % | tt, 1.8 V, 27 C, 256 chips |
+| challenge_distance | at least 25 % | 30.08 % | tt, 32 chips |
+
+The wide_bitline_mirror fault (M5 of column 4 twice as wide, tests/cases/faults/wide_bitline_mirror.patch) drives bit 3 to 100 % ones, so the uniformity_bit3 row catches it.
+
+The reliability row holds at every point, but the design target of 97.5 % does not: at -40 C only 95.3 and 95.5 % remain. Half of the 16 samples at 1.62 V and -40 C read under 95 % on their own (the lowest 87.5 %, 4 of its 32 bits flipped), so the row passes on the average of 512 comparisons with 0.3 % to spare. Two noisy reads at one point differ in about 2 % of bits at 125 C (the repeat check). How the rest splits between the cells, the offset drift and the noise at -40 C was not measured here. Bit 7 reads the fewest ones. On the four chips looked at (seeds 100, 101, 200 and 300, tt, 1.8 V, 27 C), bitline 8 sat 1.3 to 9.7 mV below bitline 7 at the sense edge, which points to a systematic deficit of the edge column that was not traced further.
 
 ## Running the benches
 
@@ -59,4 +73,4 @@ signoff sim signoff/puf_sky130.toml chal -j 8
 python -m daedal.studies.statistics chal build/signoff/puf_sky130.sim.chal/spec/chal/*/
 ```
 
-`signoff run` runs the three benches for their rows.
+`signoff run` runs the three benches for their rows, and `make statistics-study KIT=sky130` runs the checks above after it. With 8 processes at once an mc chip (one load and two reads) took 20.2 s on average, a bits chip 12.9 s and a chal chip 20.4 s, so the three benches take about 2.5 CPU hours, and the mirror fault's bits bench about one more (doc/design_review.rst, R10).
