@@ -7,7 +7,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all install views test pytest signoff study amplifier-study statistics-study png clean
+.PHONY: all install views test pytest signoff study amplifier-study statistics-study trips-study png clean
 
 all: install
 	@for kit in $(KITS); do $(MAKE) --no-print-directory views KIT=$$kit || exit 1; done
@@ -49,6 +49,10 @@ study: views
 # Amplifier study on the extracted amplifier, outside CI; LEVEL=--schematic runs it on the schematic
 amplifier-study: views
 	PYTHON=$(PYTHON) bash scripts/amplifier_study.sh $(KIT) $(LEVEL)
+
+# Trip points of the tile's amplifiers without mismatch and after each history, outside CI
+trips-study: views
+	bash scripts/trips_study.sh $(KIT)
 
 # Checks of the statistics benches after a sign-off run, outside CI
 statistics-study: views

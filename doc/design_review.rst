@@ -489,3 +489,126 @@ and a conditioning read forced by currents into the bitlines.
      - None; the stretch row prints the area.
      - puf_tile.area_um2 = 12,600 um2.
 
+Amplifier revision review
+-------------------------
+
+The revision of puf_sa and the tile's dummy drive (reset of the latch tail,
+PEN on the lower preamplifier loads, BLD driven by a dummy column) was
+reviewed before drawing by one reviewer who saw only the requirements and the
+plan. The plan then drove BLD from a column whose rows were tied on. The
+revision was drawn and measured as a trial on the branch amp-tail-reset and
+is not in the signed-off tile, because the tail's full swing through unequal
+couplings leaves every amplifier about 0.03 sigma_D off (doc/puf/amplifier.md,
+a trial revision). The runs below are of that trial unless a row says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The memory figure of the plan came from one schematic sample at one
+       corner; the extracted tile adds coupling and slower nodes.
+     - serious
+     - The memory is measured on the extracted tile for every chip whose
+       bit differed, with a step study of the bench itself.
+     - The memory bench, decided by the latch at 5 ps, on the extracted
+       trial: not finished within the bench's time limit. On the schematic trial
+       at 10 ps: 0.0010 to 0.0015 sigma_D on three chips, and 0.0004 at 5 ps
+       on one. Not met on the extracted tile as signed off (0.054 sigma_D).
+   * - V2
+     - With 224 decisions, a clean read bench neither proves nor disproves a
+       shift of 0.002 sigma_D, and it does not measure the decision and
+       energy rows of a run whose bits differ.
+     - moderate
+     - The trip shift is the measure of the memory. The decision and energy
+       rows are judged by the read bench of ``signoff run`` on the revised
+       tile, which prints them only when no bit differs.
+     - The read bench of ``signoff run`` on the revised tile: no differing bit
+       in 28 runs, decision 4.74 to 6.20 ns, energy 1.78 to 4.76 pJ a bit
+       (doc/puf/tile.md).
+   * - V3
+     - The s route and PEN on the same metal could short, and s now swings
+       rail to rail in every read.
+     - serious
+     - PEN runs across the top of the cell over the lower loads, the two s
+       routes run below it from the s bar to M28, mirror images about the
+       centre line, so neither crosses the other.
+     - DRC and LVS of puf_sa and puf_tile in ``signoff run``.
+   * - V4
+     - M13 and M28 conduct together while SAEN passes mid-rail.
+     - minor
+     - None. The crowbar charge is the same in every read and is part of
+       the measured energy.
+     - The read bench's energy row.
+   * - V5
+     - Rows tied on make BLD conduct all cycle and start each read from a
+       level no bitline has, and add energy.
+     - serious
+     - The dummy column xcold sits on the challenge rows, abutted to column
+       8, so BLD rises and falls with the challenge as every bitline does.
+     - LVS of the trial tile; the imbalance bench at tt and ss_cold (bit 7
+       0.028 and 0.033 sigma_D, bit 0 0.107 and 0.094); the read bench's
+       energy row (4.76 pJ a bit at ff_cold).
+   * - V6
+     - BLD reaches xsa0 across the tile, so its far end may lag.
+     - moderate
+     - None beyond the fourth-metal track. xsa9 takes BLD from the column's
+       top end like any input, xsa0 through the bottom channel.
+     - The imbalance bench at tt and ss_cold: bit 0 stays at about 0.1
+       sigma_D while bit 7 reaches the inner amplifiers' level, so the far end
+       does matter; not fixed.
+   * - V7
+     - Sixteen more loops on the footer raise VLOOP.
+     - moderate
+     - None; the footer keeps its size.
+     - ``signoff sim signoff/puf_sky130.toml footer --corner ff_cold``: VLOOP
+       4.44 mV at 1.58 mA (4.0 mV before the dummy column), limit 10 mV.
+   * - V8
+     - With PEN low P and Q float up; a read before the preamplifier has
+       settled after PEN is undefined.
+     - moderate
+     - The preamplifier settles within the loops' own start after PEN, which
+       t_pu covers.
+     - ``signoff sim signoff/puf_sky130.toml penup --corner ss_hot``: every
+       bitline within 1 % 37.8 ns after PEN, P of xsa4 within 1 % at 39.5 ns;
+       the tile draws 1.5 uA with PEN low (about 50 uA before, from the
+       preamplifier tails). No mismatch, supply already up.
+   * - V9
+     - PEN now drives the footer and the load gates of all ten amplifiers,
+       so a fire or reset can couple into VLOOP.
+     - moderate
+     - None. PEN is a port held at VDD during reads, and the load gates
+       couple to PEN only through the stacked loads' gate capacitance.
+     - Not measured; the read bench drives PEN from an ideal source.
+   * - V10
+     - The dummies now sit near balance and can decide late, and the parity
+       search pushes the unsearched neighbours.
+     - moderate
+     - None; the bench measures each amplifier with its neighbours as they
+       are in the tile.
+     - The imbalance bench; the search itself is checked on a toy tile with a
+       planted current (tests/test_study_trips.py).
+   * - V11
+     - A single M28 is not mirror symmetric, and the ring fault and n-well
+       test were written for the old cell.
+     - moderate
+     - M28 sits on the centre line with its gate across it; s reaches it on
+       two fourth-metal routes that are mirror images. The inner NMOS
+       sources end on the VSS bar to leave it room.
+     - The no_guard_ring fault in ``signoff run``; tests/test_tile.py
+       (isolated amplifier wells); tests/test_faults.py.
+   * - V12
+     - Added devices reorder the mismatch draws, so before and after are
+       different chips.
+     - minor
+     - Besides the extracted figures on the same seeds, the schematic tile
+       was also run with M28's gate on VSS, which keeps the draws.
+     - The memory bench on the schematic tile, ss_cold sample 2, 10 ps:
+       0.023 sigma_D with M28's gate on VSS, 0.0014 with M28 (doc/puf/amplifier.md,
+       forms that were tried).

@@ -103,15 +103,21 @@ def header_value(text, name):
     return float(found[-1])
 
 
-def spice_init(config):
-    """The [spice] init lines of a signoff configuration, which signoff leaves out of a command's run folder"""
+def load_config(config):
+    """A signoff configuration's table"""
     path = Path(config)
     if not path.is_file():
         raise ReadError(f"configuration {path} is missing")
     try:
-        table = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise ReadError(f"{path}: {error}") from None
+
+
+def spice_init(config):
+    """The [spice] init lines of a signoff configuration, which signoff leaves out of a command's run folder"""
+    path = Path(config)
+    table = load_config(path)
     spice = table.get("spice", {})
     if not isinstance(spice, dict):
         raise ReadError(f"{path}: spice must be a table")

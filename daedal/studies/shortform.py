@@ -103,6 +103,17 @@ def trip_deck(header, netlist, seed, form, parity, vdd, short=Timing(), full=Ful
     return "\n".join(lines)
 
 
+def interval(name, low, high):
+    """The two ends of a search's last interval, as numbers in order"""
+    try:
+        low, high = float(low), float(high)
+    except ValueError:
+        raise ReadError(f"{name}: {low!r} {high!r} are not numbers") from None
+    if not (math.isfinite(low) and math.isfinite(high)) or high < low:
+        raise ReadError(f"{name}: interval {low} to {high}")
+    return low, high
+
+
 def parse_trips(text, parity, span=SPAN):
     """Trip point of each bit, midway in its last interval; a bit that never flipped fails"""
     if "trips done" not in text:
@@ -111,12 +122,7 @@ def parse_trips(text, parity, span=SPAN):
         raise ReadError("the log reports an error")
     found = {}
     for bit, low, high in re.findall(r"^trip (\d+) (\S+) (\S+)\s*$", text, re.MULTILINE):
-        try:
-            low, high = float(low), float(high)
-        except ValueError:
-            raise ReadError(f"trip {bit}: {low!r} {high!r} are not numbers") from None
-        if not (math.isfinite(low) and math.isfinite(high)) or high < low:
-            raise ReadError(f"trip {bit}: interval {low} to {high}")
+        low, high = interval(f"trip {bit}", low, high)
         if low <= -span * 0.999 or high >= span * 0.999:
             raise ReadError(f"trip {bit} lies outside +-{span:g} A")
         found[int(bit)] = (low + high) / 2

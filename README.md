@@ -6,7 +6,7 @@ Every cell is drawn twice: as an xschem schematic with the kit's symbols, and as
 
 ## Status
 
-The SKY130 current cell, column, sense amplifier, row buffer and the whole tile are drawn and pass DRC, LVS and extraction, and the column meets the current_change row at all seven corners. The statistics benches (mc, bits, chal) read the extracted tile one chip at a time with seeded read noise and meet the reliability, uniqueness, uniformity, per-bit uniformity and challenge_distance rows, and the wide_bitline_mirror fault is caught by the bit-3 row (`doc/puf/statistics.md`). The read bench measures the decision and energy rows on the extracted tile, and both stay open because a read that follows an opposite read differs in one bit in 3 of 28 runs. Every open item is a row of `signoff/pending`.
+The SKY130 current cell, column, sense amplifier, row buffer and the whole tile are drawn and pass DRC, LVS and extraction, and the column meets the current_change row at all seven corners. The statistics benches (mc, bits, chal) read the extracted tile one chip at a time with seeded read noise and meet the reliability, uniqueness, uniformity, per-bit uniformity and challenge_distance rows, and the wide_bitline_mirror fault is caught by the bit-3 row (`doc/puf/statistics.md`). The read bench measures the decision and energy rows on the extracted tile, and both stay open because a read that follows an opposite read differs in one bit in 3 of 28 runs. The memory bench traces that to the amplifier's floating latch tail; a trial revision that resets the tail is kept on the branch amp-tail-reset and is not landed, because it leaves every amplifier leaning by about 0.03 sigma_D (`doc/puf/amplifier.md`, memory of the last read). Every open item is a row of `signoff/pending`.
 
 | cell | schematic | layout | drc, lvs, pex |
 |---|---|---|---|
@@ -62,6 +62,7 @@ make png              # redraw doc/images from the built layouts
 make study KIT=sky130 # the cell study, outside CI, into build/study/sky130/
 make amplifier-study KIT=sky130 # the amplifier study, outside CI
 make statistics-study KIT=sky130 # checks of the statistics benches, after make test
+make trips-study KIT=sky130 # trip points of the tile's amplifiers, outside CI
 ```
 
 `make` installs the package `daedal` into a virtual environment in `build/venv`, which sees the system's klayout module. Netlists go to `build/KIT/netlist/`, layouts to `build/KIT/gds/`, and the devices that Magic generates are kept in `build/KIT/devices/`, one file for each distinct size. `make test` is the command that CI runs (`.ci/run`), and it fails when pytest or a sign-off run fails.
@@ -74,7 +75,7 @@ xschem needs `$HOME/.xschem`, which `scripts/netlist.sh` creates when it is miss
 
 ## Amplifier study
 
-`make amplifier-study KIT=sky130` runs the amplifier benches of `benches/sky130/study/` (trip, decision, kickback, offset, backtoback, noise, noisereads) through `signoff sim` on the extracted amplifier and columns and scores them with `python -m daedal.studies.amplifier`. It takes about an hour on 6 cores and writes `doc/puf/amplifier_sky130_results.md`. sigma_D at each corner comes from `doc/puf/sigma_d_sky130.csv`, which `python -m daedal.studies.amplifier sigma-d build/study/sky130` writes from the cell study's runs. The pair bench of the specification (`benches/sky130/pair.sp`) is run by `signoff run`.
+`make amplifier-study KIT=sky130` runs the amplifier benches of `benches/sky130/study/` (trip, decision, kickback, offset, backtoback, noise, noisereads) through `signoff sim` on the extracted amplifier and columns and scores them with `python -m daedal.studies.amplifier`. It takes about an hour on 6 cores and writes `doc/puf/amplifier_sky130_results.md`. With PARTS set in the environment to a comma-separated list (for example `PARTS=trip,offset make amplifier-study KIT=sky130`), it runs and scores only those benches. `make trips-study KIT=sky130` runs the memory and imbalance benches on the extracted tile (`scripts/trips_study.sh`). sigma_D at each corner comes from `doc/puf/sigma_d_sky130.csv`, which `python -m daedal.studies.amplifier sigma-d build/study/sky130` writes from the cell study's runs. The pair bench of the specification (`benches/sky130/pair.sp`) is run by `signoff run`.
 
 | bench | what it measures |
 |---|---|
@@ -102,6 +103,7 @@ xschem needs `$HOME/.xschem`, which `scripts/netlist.sh` creates when it is miss
 | `daedal.studies.reads` | the command of the mc, bits and chal benches: one ngspice process for each chip, read from the idle state with seeded noise |
 | `daedal.studies.noisetable` | the noise sources of those benches, from the noise bench (`scripts/noise_table.sh sky130`) |
 | `daedal.studies.shortform` | trip points of every amplifier of one chip in the statistics benches' read and in the read bench's |
+| `daedal.studies.trips` | the command of the memory and imbalance benches: trip points of every amplifier of the tile by bisection, after a long idle and after a read of 0 and of 1 |
 | `daedal.studies.statistics` | checks of the statistics benches from their run folders (`python -m daedal.studies.statistics CHECK RUN...`, where CHECK is chal, repeat or settled) |
 
 A primitive takes the kit object and its sizes and returns a cell with named pins. Pins are labels on metal in the cell's own top level, because LVS reads only top-level labels.

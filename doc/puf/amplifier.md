@@ -41,6 +41,35 @@ The layout draws the preamplifier input pair as a common-centroid row (ABBA halv
 
 EQ falls 0.5 ns after the challenge edge, so that the charge that each enabled cell's output node holds while its row is off goes into the discharge switches and not onto the bitline. SAEN falls 6 ns after the challenge edge. The bitline settles with a time constant of about 1.3 ns, but the preamplifier output settles more slowly, and a shorter t_act lets the history of the bitline's first nanoseconds reach the latch as offset.
 
+## Memory of the last read
+
+A read must not depend on the read before it (review cases S2 and B5: a trip shift of at most 0.002 sigma_D). The memory bench (`python -m daedal.studies.trips memory`, bench memory of `signoff/puf_sky130.toml`) measures this directly on the extracted tile. It finds the trip point of each searched amplifier by bisection of a current stepped into its two bitlines (+i into the right one and -i into the left, so the four amplifiers of one parity are searched at once), first after a long idle and then after a read that left every latch at 0 and after one that left every latch at 1. The earlier read is set up as the read bench sets it up: the latch nodes are held by `.ic` with EQ and SAEN low, the reset follows at 0.5 ns and the challenge t_eq later. A bit is taken from the sign of its latch (y above x for a 1) 2.5 ns after the sense edge. The memory of an amplifier is the larger of the two shifts of its trip point, in sigma_D of the run's corner. The imbalance bench runs the same search without mismatch and after a long idle only.
+
+The bench decides by the latch and not by the R output, because a marginal bit has not reached its rail 2.5 ns after the sense edge. At ss_cold, sample 2, bit 3, with no current stepped in, R3 was still at 1.38 V at that moment after a long idle while the latch was turning to 0 (x 0.86 V, y 0.74 V). The read bench, which samples R 3.9 ns after the sense edge, read 0 there and 1 after an opposite read, and the latch's sign gives both of these bits. The bench's own step also sets a floor: on the schematic tile (ss_cold, sample 2) the trip point after a long idle moved by up to 2.5 nA between a 10 ps largest step, a 5 ps step and a 10 ps step with reltol 1e-4, while the trip point after a read did not move between the first and the last, and edges added at the earlier read's moments to a read from a long idle moved no trip point. At 5 ps one chip of the trial revision below read 0.0004 sigma_D against 0.0014 at 10 ps, so the bench runs at 5 ps. A run of one parity then takes about 36 minutes of one core.
+
+The latch tail s holds the memory of this amplifier. The reset pulls a, b, x and y to VSS but leaves s floating, so s discharges only through the input pair's subthreshold current. Just before the sense edge of the extracted tile (ss_cold, sample 2) s sat at 0.85 V after a long idle and at 1.13 V after a read, while every other node of the amplifier agreed within 0.2 mV except the common level of P and Q (1.4 mV) and of the bitlines (50 uV).
+
+| item | figure | run |
+|---|---|---|
+| memory, chips whose bit differed in the read bench | 0.054 sigma_D (ss_cold sample 2, worst bit; bit 3 0.020), 0.020 (sf sample 1, worst bit; bit 2 0.0004), 0.0063 (fs sample 4, bit 3) | memory bench at 10 ps, decided by R outputs, on the extracted tile |
+| systematic imbalance without mismatch, ss_hot | bit 0 0.23 sigma_D, bit 7 0.33 (beside the dummies), bits 1 to 6 at most 0.013 | imbalance bench at 10 ps on the extracted tile |
+
+The memory figures in this table were taken before the bench's decision was moved from R to the latch, and at 10 ps, so they carry both effects above. Bit 7's imbalance of 0.33 sigma_D explains why bit 7 reads 41.8 % ones in the bits bench.
+
+### A trial revision
+
+A revision was drawn, reviewed (doc/design_review.rst, amplifier revision review) and measured, and is kept on the branch amp-tail-reset, not in the signed-off tile. It adds M28, nfet_01v8 0.42/0.15, which resets s to VSS while SAEN is high, puts the lower preamplifier loads' gates on a new PEN port so that the preamplifier draws nothing while PEN is low, and drives BLD from a tenth, dummy column on the challenge rows. It passes DRC and LVS, and on the extracted tile:
+
+| item | trial revision | as signed off |
+|---|---|---|
+| read bench, 28 runs | no differing bit; decision 4.74 to 6.20 ns, energy 1.78 to 4.76 pJ a bit | one differing bit in 3 runs; 4.73 to 6.10 ns, 1.63 to 4.33 pJ a bit |
+| memory, schematic tile, ss_cold sample 2, 10 ps, R decision | 0.0014 sigma_D | 0.023 sigma_D with the trial's devices but M28's gate on VSS, which keeps the mismatch draws |
+| systematic imbalance without mismatch, latch decision | every amplifier 31 nA (tt) and 42 nA (ss_cold) off, 0.029 and 0.033 sigma_D; bit 0 0.107 and 0.094 | bits 2 to 5 under 0.001 sigma_D at ss_hot |
+| mc bench, reliability (limit 95 %) | 95.31, 94.14, 96.88, 95.12 % at 125 C 1.62 V, -40 C 1.62 V, -40 C 1.98 V, 125 C 1.98 V | 97.27, 95.31, 95.51, 96.48 % |
+| mc bench, uniformity | 44.9 to 46.5 % | 48.2 to 49.2 % |
+
+Clamping P and Q to VSS during EQ as well gained nothing on the schematic tile (0.0009 sigma_D against 0.0011 with the clamp's gates on VSS, same draws), so the trial does not clamp them. The revision removes the memory but cannot land as it is. With s reset to VSS, s now swings the whole supply at every firing, and the extracted cell couples s unequally to the two halves: s to x 183.5 aF against s to y 169.9 aF, and s to P 304.2 aF against s to Q 312.7 aF (the P and Q difference was already in the cell as signed off, where s swung about half as far). Every amplifier then leans by about 0.03 sigma_D toward 0, the uniformity falls, and the reliability at -40 C and 1.62 V falls below its limit. Whether the reliability loss is all due to this lean or partly to the new mismatch draws that the added devices bring has not been separated. The 5 ps memory runs of the extracted revision did not finish before the bench's 30-minute limit, which is now 120 minutes. The next step is a mirror-symmetric s route and M28, so that s couples equally to x and y and to P and Q, and then the memory, imbalance and mc benches again.
+
 ## Figures
 
 The figures come from the amplifier study on the extracted cells (`doc/puf/amplifier_sky130_results.md`, the runs of `scripts/amplifier_study.sh sky130` at the commit that adds this section), with the schematic-level study beside them (`doc/puf/amplifier_sky130_results_schematic.md`, more samples). sigma_D is the spread of the current difference at an amplifier's inputs from the cell study: 1.09 uA at tt, 0.71 uA at ss_hot, 0.81 uA at tt and 125 C.
@@ -64,7 +93,8 @@ The decision time measured from the written waveform by `daedal.studies.amplifie
 
 - Noise (review case S1): two reads of one chip differ in about 2 % of bits against the 1 % budget. The cells' own loop noise alone is about 0.04 sigma_D on a difference at tt and 125 C, flat to about 50 MHz, so no amplifier reaches 1 % within a 10 ns read at this cell current. The repeated-read bench on 8 mismatch chips of 64 reads counted no flip, because few chips lie near their threshold; the share above is therefore taken from the noise that the same bench resolves at set input differences.
 - Offset: 0.36 to 0.46 sigma_D at three of four corners on the extracted amplifier (16 samples, about 18 % uncertainty on each), against 0.27 to 0.31 at schematic level. The wiring of the preamplifier outputs and the latch adds capacitance that slows the preamplifier, and a slower preamplifier weighs the input pair's mismatch more than the signal at the sense edge.
-- Systematic imbalance beside a dummy: up to 0.17 sigma_D. A dummy's outer input carries no column, so its preamplifier sits far from balance and the edge bitline's first nanoseconds differ from an inner one's (review case A8). The remedy, a bitline-like drive of the dummies' outer inputs, belongs to the tile.
+- Systematic imbalance beside a dummy: up to 0.17 sigma_D in this study's bench, and 0.23 (bit 0) and 0.33 sigma_D (bit 7) on the extracted tile at ss_hot. A dummy's outer input carries no column, so its preamplifier sits far from balance and the edge bitline's first nanoseconds differ from an inner one's (review case A8). The trial revision's dummy column on BLD brought bit 7 to the inner amplifiers' level, but bit 0 stayed at about 0.1 sigma_D.
+- Memory of the last read: up to 0.054 sigma_D against 0.002, held by the floating latch tail (memory of the last read, above). The trial revision that resets the tail is not landed.
 - Bitline level at fs with a column 3 sigma high: 113 mV. A lower load resistance would cost the offset budget, which is already missed.
 - The latch couplings of the extracted layout agree with their mirror partners within 0.04 fF except VDD to x against VDD to y (1.366 against 1.324 fF), and the INL and INR pin shapes are not mirror images; both are listed misses of `tests/test_amplifier.py`.
 
@@ -95,6 +125,13 @@ You run the amplifier study with `make amplifier-study KIT=sky130`, or on the sc
 | backtoback | 16 samples at ss_cold and ss_hot, t_eq from 0.25 to 2 ns | decisions that differ after a read forced to the opposite state, against the same two reads unforced |
 | noise | tt at 125 C | .noise of the bitline and of the preamplifier output, and the sources for the repeated reads |
 | noisereads | 16 samples at tt and 125 C, 64 reads each | the share of bits that differ between two reads of one chip, with and without noise sources |
+
+The memory and imbalance benches run on the whole extracted tile and are run by `make trips-study KIT=sky130` (`scripts/trips_study.sh`), which names each chip with `--at chip=N` (the read bench's sample N, mismatch on) and the searched bits with `--at parity=0` (even) or `1` (odd). `PARTS=trip,offset make amplifier-study KIT=sky130` runs and scores only the benches named.
+
+| bench | runs | what it gives |
+|---|---|---|
+| memory | the read bench's chips whose bit differed after an opposite read, 5 ps steps | the trip point of each searched amplifier after a long idle and after a read of 0 and of 1, and the larger shift in sigma_D |
+| imbalance | seven corners, no mismatch | the trip point of every amplifier of the tile after a long idle, in sigma_D |
 
 The pair bench of the specification, `benches/sky130/pair.sp`, reads 64 chips with 2 and then 8 rows active and prints correct2_pct and correct8_pct, the share of decisions that follow the larger input current. `signoff run` runs it on the extracted cells.
 

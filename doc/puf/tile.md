@@ -82,6 +82,8 @@ The read bench reads each chip twice. The first read starts from a long idle. Th
 
 In 3 of the 28 runs one bit differs (ss_cold sample 2 bit 3, sf sample 1 bit 2, fs sample 4 bit 3), with bitline differences of -1.95, +4.91 and -2.25 mV at the sense edge. With a largest step of 50 ps instead of 10 ps, one other run differed instead (ff_hot sample 2 bit 3, -2.21 mV). At ff_hot sample 2, t_eq of 1 ns gave no differing bit with the 50 ps step and t_eq of 3 and 4 ns gave one, so the count does not fall as t_eq grows. In the schematic, the latch tail node s is left floating by the amplifier's reset: it sat at 1.10 V after a long idle and at 1.24 V 6 ns after an opposite read (ff_cold, sample 1). A schematic trial with an added reset of s to VSS still left differing bits in 2 of 12 runs, so the floating tail is not the whole cause. If the two histories shift a bit's effective input by a small amount delta, a bit flips when its input lies within delta of zero, so 224 decisions give about 224 delta / (2.5 sigma) flips, where sigma, about 1.06 sigma_D, holds the cell spread and the amplifier's offset of 0.36 sigma_D. Three flips put delta near 0.04 sigma_D, with a wide uncertainty from so few counts. That is the size of the amplifier's read noise (0.043 sigma_D, amplifier study), so the bits that differ here are bits that noise flips too, and the reliability row of the mc bench counts them. The decision and energy rows still stay open in signoff/pending, with these figures, because the read bench must show no differing bit.
 
+The memory bench now measures the shift directly on this tile (doc/puf/amplifier.md, memory of the last read): up to 0.054 sigma_D at ss_cold sample 2. Its latch decision of bit 3 of that chip, with no current stepped in, is 0 after a long idle and 1 after either opposite read, the read bench's two bits. A trial revision that resets the tail to VSS gave no differing bit in the 28 runs on the extracted tile, but it leaves every amplifier leaning by about 0.03 sigma_D and is not landed (same section).
+
 ## Running the benches
 
 ```
