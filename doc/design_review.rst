@@ -518,9 +518,9 @@ otherwise.
      - The memory is measured on the extracted tile for every chip whose
        bit differed, with a step study of the bench itself.
      - The memory bench, decided by the latch at 5 ps, on the extracted
-       trial: not finished within the bench's time limit. On the schematic trial
-       at 10 ps: 0.0010 to 0.0015 sigma_D on three chips, and 0.0004 at 5 ps
-       on one. Not met on the extracted tile as signed off (0.054 sigma_D).
+       trial: not finished within the bench's time limit. On the schematic trial,
+       decided by R: 0.0010 to 0.0015 sigma_D on three chips at 10 ps, and
+       0.0004 at 5 ps on one. Not met on the extracted tile as signed off (0.054 sigma_D).
    * - V2
      - With 224 decisions, a clean read bench neither proves nor disproves a
        shift of 0.002 sigma_D, and it does not measure the decision and
@@ -531,7 +531,7 @@ otherwise.
        tile, which prints them only when no bit differs.
      - The read bench of ``signoff run`` on the revised tile: no differing bit
        in 28 runs, decision 4.74 to 6.20 ns, energy 1.78 to 4.76 pJ a bit
-       (doc/puf/tile.md).
+       (doc/puf/amplifier.md, a trial revision).
    * - V3
      - The s route and PEN on the same metal could short, and s now swings
        rail to rail in every read.

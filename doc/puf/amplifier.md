@@ -51,10 +51,10 @@ The latch tail s holds the memory of this amplifier. The reset pulls a, b, x and
 
 | item | figure | run |
 |---|---|---|
-| memory, chips whose bit differed in the read bench | 0.054 sigma_D (ss_cold sample 2, worst bit; bit 3 0.020), 0.020 (sf sample 1, worst bit; bit 2 0.0004), 0.0063 (fs sample 4, bit 3) | memory bench at 10 ps, decided by R outputs, on the extracted tile |
-| systematic imbalance without mismatch, ss_hot | bit 0 0.23 sigma_D, bit 7 0.33 (beside the dummies), bits 1 to 6 at most 0.013 | imbalance bench at 10 ps on the extracted tile |
+| memory, chips whose bit differed in the read bench | 0.054 sigma_D (ss_cold sample 2, worst bit; bit 3 0.020), 0.020 (sf sample 1, worst bit; bit 2 0.0004), 0.0063 (fs sample 4, bit 3) | the memory bench's decks at 10 ps, decided by R outputs, on the extracted tile, run outside signoff with the read bench's model headers of those samples |
+| systematic imbalance without mismatch, ss_hot | bit 0 0.23 sigma_D, bit 7 0.33 (beside the dummies), bits 1 to 6 at most 0.013 | the imbalance bench's decks at 10 ps, decided by the latch, on the extracted tile, run outside signoff with the read bench's ss_hot model header and mismatch off |
 
-The memory figures in this table were taken before the bench's decision was moved from R to the latch, and at 10 ps, so they carry both effects above. Bit 7's imbalance of 0.33 sigma_D explains why bit 7 reads 41.8 % ones in the bits bench.
+The memory figures in this table were taken before the bench's decision was moved from R to the latch, and at 10 ps, so they carry both effects above. Bit 7's amplifier leans toward 0 (its trip point is 235 nA up), which agrees with bit 7 reading 41.8 % ones in the bits bench at tt.
 
 ### A trial revision
 
@@ -68,7 +68,9 @@ A revision was drawn, reviewed (doc/design_review.rst, amplifier revision review
 | mc bench, reliability (limit 95 %) | 95.31, 94.14, 96.88, 95.12 % at 125 C 1.62 V, -40 C 1.62 V, -40 C 1.98 V, 125 C 1.98 V | 97.27, 95.31, 95.51, 96.48 % |
 | mc bench, uniformity | 44.9 to 46.5 % | 48.2 to 49.2 % |
 
-Clamping P and Q to VSS during EQ as well gained nothing on the schematic tile (0.0009 sigma_D against 0.0011 with the clamp's gates on VSS, same draws), so the trial does not clamp them. The revision removes the memory but cannot land as it is. With s reset to VSS, s now swings the whole supply at every firing, and the extracted cell couples s unequally to the two halves: s to x 183.5 aF against s to y 169.9 aF, and s to P 304.2 aF against s to Q 312.7 aF (the P and Q difference was already in the cell as signed off, where s swung about half as far). Every amplifier then leans by about 0.03 sigma_D toward 0, the uniformity falls, and the reliability at -40 C and 1.62 V falls below its limit. Whether the reliability loss is all due to this lean or partly to the new mismatch draws that the added devices bring has not been separated. The 5 ps memory runs of the extracted revision did not finish before the bench's 30-minute limit, which is now 120 minutes. The next step is a mirror-symmetric s route and M28, so that s couples equally to x and y and to P and Q, and then the memory, imbalance and mc benches again.
+The read bench figures of the trial come from `signoff run signoff/puf_sky130.toml` on the branch. Its statistics benches were cut short there by the machine's memory, with other runs beside them, and were repeated with `signoff sim signoff/puf_sky130.toml mc bits chal`, whose bits runs were stopped after 4 of 16 samples (bits 0 and 5 then read 39.1 % ones, against 40 to 60 %). The imbalance figures come from `signoff sim signoff/puf_sky130.toml imbalance --corner tt,ss_cold --samples 0`, and the schematic memory from the memory bench's decks run outside signoff with the read bench's model header for ss_cold, sample 2.
+
+Clamping P and Q to VSS during EQ as well gained nothing on the schematic tile (0.0009 sigma_D against 0.0011 with the clamp's gates on VSS, same draws), so the trial does not clamp them. The revision removes the memory but cannot land as it is. With s reset to VSS, s now swings the whole supply at every firing, and the extracted cell couples s unequally to the two halves: s to x 183.5 aF against s to y 169.9 aF, and s to P 304.2 aF against s to Q 312.7 aF (the P and Q difference was already in the cell as signed off, where s rose only from about 0.85 to 1.13 V to the supply). Every amplifier then leans by about 0.03 sigma_D toward 0, the uniformity falls, and the reliability at -40 C and 1.62 V falls below its limit. Whether the reliability loss is all due to this lean or partly to the new mismatch draws that the added devices bring has not been separated. The 5 ps memory runs of the extracted revision did not finish before the bench's 30-minute limit, which is now 120 minutes. The next step is a mirror-symmetric s route and M28, so that s couples equally to x and y and to P and Q, and then the memory, imbalance and mc benches again.
 
 ## Figures
 

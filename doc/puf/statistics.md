@@ -62,7 +62,7 @@ The figures below come from `signoff run signoff/puf_sky130.toml` in `.ci/run` o
 
 The wide_bitline_mirror fault (M5 of column 4 twice as wide, tests/cases/faults/wide_bitline_mirror.patch) drives bit 3 to 100 % ones, so the uniformity_bit3 row catches it.
 
-The reliability row holds at every point, but the design target of 97.5 % does not: at -40 C only 95.3 and 95.5 % remain. Half of the 16 samples at 1.62 V and -40 C read under 95 % on their own (the lowest 87.5 %, 4 of its 32 bits flipped), so the row passes on the average of 512 comparisons with 0.3 % to spare. Two noisy reads at one point differ in about 2 % of bits at 125 C (the repeat check). How the rest splits between the cells, the offset drift and the noise at -40 C was not measured here. Bit 7 reads the fewest ones. On the four chips looked at (seeds 100, 101, 200 and 300, tt, 1.8 V, 27 C), bitline 8 sat 1.3 to 9.7 mV below bitline 7 at the sense edge, which points to a systematic deficit of the edge column that was not traced further.
+The reliability row holds at every point, but the design target of 97.5 % does not: at -40 C only 95.3 and 95.5 % remain. Half of the 16 samples at 1.62 V and -40 C read under 95 % on their own (the lowest 87.5 %, 4 of its 32 bits flipped), so the row passes on the average of 512 comparisons with 0.3 % to spare. Two noisy reads at one point differ in about 2 % of bits at 125 C (the repeat check). How the rest splits between the cells, the offset drift and the noise at -40 C was not measured here. Bit 7 reads the fewest ones. On the four chips looked at (seeds 100, 101, 200 and 300, tt, 1.8 V, 27 C), bitline 8 sat 1.3 to 9.7 mV below bitline 7 at the sense edge, which points to a systematic deficit of the edge column. The imbalance bench later found bit 7's amplifier, beside the dummy, 0.33 sigma_D toward 0 without mismatch at ss_hot (doc/puf/amplifier.md, memory of the last read).
 
 ## Running the benches
 
