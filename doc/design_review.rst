@@ -612,3 +612,91 @@ otherwise.
      - The memory bench on the schematic tile, ss_cold sample 2, 10 ps:
        0.023 sigma_D with M28's gate on VSS, 0.0014 with M28 (doc/puf/amplifier.md,
        forms that were tried).
+
+Review of the mirrored reset and the SAEN stub
+----------------------------------------------
+
+The trial was redrawn with M28 and M29 mirrored and a SAEN stub over the x
+trunk (doc/puf/amplifier.md, the trial revision with a mirrored reset and a
+balanced crossing). One reviewer who saw only the requirements and the plan
+returned the findings below. The plan went to the reviewer before the branch's
+``signoff run``, whose figures the last column gives where it was run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - W1
+     - Bit 0 leans about 0.1 sigma_D on the tile, because column 0 is an
+       edge column. The VLOOP lines of rows 2, 6, 10 and 14 start 0.5 um left
+       of column 0's strap.
+     - blocker
+     - Open. Extend those lines past column 0, or add a passive dummy column
+       on the left. An active one would cost a column's current against
+       0.32 pJ of energy margin.
+     - Not run. The tile imbalance bench at tt gave bit 0 0.107 sigma_D
+       before the stub.
+   * - W2
+     - The 81 aF and the 0.5 mV on bitline 0 are tied to bit 0 by
+       correlation only.
+     - moderate
+     - Open. Add the capacitance to column 0's ng nodes in the extracted
+       netlist first, and check bit 0 with the imbalance bench.
+     - Not run.
+   * - W3
+     - The stub balances a kick against a static load, which scale
+       differently with the SAEN edge rate and with the tile's SAEN driver.
+     - moderate
+     - Open. Sweep the SAEN fall time on the trip bench and run the tile
+       imbalance at seven corners.
+     - Trip bench, one amplifier, ideal edge: -1.7 to +10.2 nA. The rest is
+       not run.
+   * - W4
+     - Metal layers skew apart, which can shift the balance by about 15 nA.
+     - moderate
+     - Open. Scale each coupling group by plus and minus 15 % in the
+       extracted netlist at ss_cold and ss_hot.
+     - Not run.
+   * - W5
+     - The coupling test allows 30 aF and does not name the stub's
+       deliberate SAEN difference.
+     - minor
+     - Open. Name the expected differences in the test when the branch lands.
+     - tests/test_amplifier.py, a listed miss on main.
+   * - W6
+     - M13 conducts with M28 and M29 while SAEN passes mid-rail, and s now
+       swings the whole rail at every read.
+     - moderate
+     - None while decision and energy hold.
+     - Read bench on the branch: 4.80 to 6.53 ns and 1.74 to 4.68 pJ a bit.
+       The kickback bench was not run.
+   * - W7
+     - Memory is 0.0038 sigma_D at ss_cold, against 0.002.
+     - blocker
+     - Open. Route s symmetrically about the P and Q trunks, and sweep the
+       time from reset to challenge.
+     - Memory bench, ss_cold sample 2, 5 ps.
+   * - W8
+     - The memory bench compares with a long idle and holds PEN high, so a
+       read soon after PEN rises is not measured.
+     - moderate
+     - Open. Report the shift between opposite reads as well, and add a
+       PEN-up history.
+     - Not run. The shift after a 0 equals the shift after a 1.
+   * - W9
+     - The mc and bits benches had not been rerun after the change.
+     - blocker
+     - Run.
+     - ``signoff run`` on the branch: reliability 94.53 % at 125 C and
+       1.98 V (limit 95), 95.70 to 96.09 % at the other points. Uniformity
+       48.8 to 50.4 %. The revision is not landed.
+   * - W10
+     - DRC and LVS of the redrawn cell were not shown.
+     - minor
+     - Run.
+     - ``signoff run`` on the branch: DRC, LVS and PEX pass.

@@ -72,6 +72,35 @@ The read bench figures of the trial come from `signoff run signoff/puf_sky130.to
 
 Clamping P and Q to VSS during EQ as well gained nothing on the schematic tile (0.0009 sigma_D against 0.0011 with the clamp's gates on VSS, same draws), so the trial does not clamp them. The revision removes the memory but cannot land as it is. With s reset to VSS, s now swings the whole supply at every firing, and the extracted cell couples s unequally to the two halves: s to x 183.5 aF against s to y 169.9 aF, and s to P 304.2 aF against s to Q 312.7 aF (the P and Q difference was already in the cell as signed off, where s rose only from about 0.85 to 1.13 V to the supply). Every amplifier then leans by about 0.03 sigma_D toward 0, the uniformity falls, and the reliability at -40 C and 1.62 V falls below its limit. Whether the reliability loss is all due to this lean or partly to the new mismatch draws that the added devices bring has not been separated. The 5 ps memory runs of the extracted revision did not finish before the bench's 30-minute limit, which is now 120 minutes. The next step is a mirror-symmetric s route and M28, so that s couples equally to x and y and to P and Q, and then the memory, imbalance and mc benches again.
 
+### The trial revision with a mirrored reset and a balanced crossing
+
+The branch amp-tail-reset was taken further (commit 2a4af74). M28 became two mirrored devices, M28 and M29 (nfet_01v8 0.42/0.15 each), with their sources on the centre line, their gates joined across it and s landing on both drains. s now couples to x and to y within 3 aF. The common lean did not change on the tile (31 nA at tt and 42 nA at ss_cold), so s was not its cause.
+
+The lean is parasitic. On the extracted amplifier alone (trip bench, no mismatch), averaging every capacitor with its mirror partner in the extracted netlist brought the trip point to -0.12 nA at all seven corners. Averaging one group at a time gave these parts at tt: SAEN to x and y +62 nA, VDD and VSS to x and y -50 nA, VDD and VSS to P and Q -22 nA, s to P and Q +15 nA, INL and INR to P and Q +8 nA, t to P and Q +7 nA. The x and y parts come from the crossing of x and y on the centre line. There y's second-metal jog lies beside the SAEN line, and x's first-metal jumper lies nearer the n-tap ring and the substrate. A crossing cannot be mirror symmetric, so a stub of the SAEN line, 0.34 by 0.52 um, is drawn over the x trunk to balance it.
+
+| item | mirrored reset with the stub | mirrored reset without the stub | run |
+|---|---|---|---|
+| trip point without mismatch, amplifier alone | +1.7 (tt), +10.2 (ss_cold), +1.4 (ss_hot), -0.7 (ff_cold), -0.5 (ff_hot), +6.2 (sf), -1.7 nA (fs); at most 0.008 sigma_D | 32.5, 50.0, 20.5, 51.7, 24.3, 41.4, 24.7 nA; 0.022 to 0.040 sigma_D | `signoff sim signoff/puf_sky130.toml trip --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,sf,fs` |
+| imbalance on the tile, tt and ss_cold | not run | every inner amplifier 31 and 42 nA; bit 0 0.107 and 0.094 sigma_D | `signoff sim ... imbalance --corner tt,ss_cold --samples 0` |
+| memory, 5 ps, latch decision | 0.0038 sigma_D (ss_cold sample 2, bit 3) | 0.0039 (ss_cold sample 2), 0.0019 (sf sample 1), 0.0019 (fs sample 4) | `signoff sim ... memory --corner C --samples 0 --at chip=N --at parity=P` |
+| read bench, 28 runs | decision 4.80 to 6.53 ns, energy 1.74 to 4.68 pJ a bit, both met | | `signoff run signoff/puf_sky130.toml` with both rows out of pending |
+| reliability (at least 95 %) | 95.70 (-40 C, 1.62 V), 96.09 (-40 C, 1.98 V), 96.09 (125 C, 1.62 V), 94.53 % (125 C, 1.98 V) | | the same run, 16 samples a point |
+| uniformity and bits | 48.8 to 50.4 %; bits 0 to 7 read 48.4 to 54.7 % ones | | the same run |
+
+The sign-off on the branch therefore fails on one reliability point, and the revision stays off the signed-off tile. The shortfall is within the spread between mismatch draws, since each of the three designs run so far has had one point within about 1 % of the limit, and the added devices reorder the draws. The reliability margin is the subject of the reliability issue and is not split here into its parts.
+
+The memory that remains is the same after a read of 0 and after a read of 1, so it separates a read after a long idle from a read after any read. At the sense edge of ss_cold sample 2, the bitlines sat 67 uV lower, P and Q 0.07 to 0.19 mV higher and t 80 uV higher after a read than after a long idle, while the cells' loop nodes agreed within 1 uV. A reltol of 1e-4 moved the idle levels by 2.5 uV, so the difference is in the circuit. The reset edge kicks P, Q and t through the latch input pair, and the preamplifier has not fully recovered by the next sense edge.
+
+Bit 0 leans on the tile and bit 7 does not, because column 0 is still an edge column. With no mismatch at tt, bitline 0 sat 0.5 mV above the other bitlines at the sense edge. Column 0's cells in rows 2, 6, 10 and 14 carry 81 aF less on node ng than the same cells of every other column. The tile's VLOOP lines of those rows start 0.5 um left of column 0's strap, which was found by reading `daedal/blocks/puf/tile.py` and not yet checked by a run.
+
+Open weaknesses of the branch, none of them run yet:
+
+- The stub balances a kick against a static load, which can scale differently with the SAEN edge rate and with skew between metal layers. The trip bench fires one amplifier from an ideal edge, so a SAEN slew sweep, a plus and minus 15 % scaling of each coupling group, and the tile with its own SAEN driver are still needed.
+- `tests/test_amplifier.py` checks latch coupling symmetry with a 30 aF allowance as a listed miss. It does not name the stub's deliberate SAEN difference, so a later edit could drift the balance unseen.
+- M13 conducts together with M28 and M29 while SAEN passes mid-rail. The read bench meets decision and energy with this, but the kickback bench has not been run on the revision.
+- The memory bench compares against a long idle with PEN high all the time. A read soon after PEN rises is not measured.
+- The amplifier study's decision, kickback, offset and back-to-back benches and the tile imbalance at seven corners were not run on the revision.
+
 ## Figures
 
 The figures come from the amplifier study on the extracted cells (`doc/puf/amplifier_sky130_results.md`, the runs of `scripts/amplifier_study.sh sky130` at the commit that adds this section), with the schematic-level study beside them (`doc/puf/amplifier_sky130_results_schematic.md`, more samples). sigma_D is the spread of the current difference at an amplifier's inputs from the cell study: 1.09 uA at tt, 0.71 uA at ss_hot, 0.81 uA at tt and 125 C.
