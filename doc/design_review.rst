@@ -480,9 +480,12 @@ and a conditioning read forced by currents into the bitlines.
        challenge by 0.5 ns.
      - minor
      - The overlap is in the read-cycle table. A PEN step with the supply
-       up is run on the extracted tile; a supply ramp with the footer is not.
+       up is a bench on the extracted tile; a supply ramp is not.
      - The penup bench: every bitline within 1 % 38 ns after PEN at ss_hot,
-       19 ns at ss_cold, 25 ns at tt, no mismatch (doc/puf/tile.md).
+       19 ns at ss_cold, 25 ns at tt, no mismatch (doc/puf/tile.md). An idle
+       tile read 6 us after a supply ramp at ss_cold gave a wrong response,
+       so the cell study's t_pu does not hold for it. The tile's own t_pu is
+       not measured.
    * - T12
      - The stretch area row cannot be met with two amplifier rows.
      - minor

@@ -35,11 +35,11 @@ The layout draws the preamplifier input pair as a common-centroid row (ABBA halv
 | phase | EQ | SAEN | challenge | length |
 |---|---|---|---|---|
 | discharge and equalize | 1 | 1 | 0 | t_eq |
-| activate | 1 for the first 0.5 ns, then 0 | 1 | on | t_act = 6 ns |
+| activate | 1 for the first 0.5 ns, then 0 | 1 | on | t_act = 4 ns |
 | sense | 0 | 0 | on | until the outputs settle |
 | release | 0 | 0 | 0 | the latch keeps the response |
 
-EQ falls 0.5 ns after the challenge edge, so that the charge that each enabled cell's output node holds while its row is off goes into the discharge switches and not onto the bitline. SAEN falls 6 ns after the challenge edge. The bitline settles with a time constant of about 1.3 ns, but the preamplifier output settles more slowly, and a shorter t_act lets the history of the bitline's first nanoseconds reach the latch as offset.
+EQ falls 0.5 ns after the challenge edge, so that the charge that each enabled cell's output node holds while its row is off goes into the discharge switches and not onto the bitline. SAEN falls 4 ns after the challenge edge, the t_act of the tile's read cycle (SKY130 PUF tile, read cycle). The trip, decision, kickback, offset, backtoback and noisereads benches of this study fire the latch 6 ns after the challenge edge, so their figures hold for a t_act of 6 ns. The memory and imbalance benches read with the tile's 4 ns. The bitline settles with a time constant of about 1.3 ns, but the preamplifier output settles more slowly, and a shorter t_act lets the history of the bitline's first nanoseconds reach the latch as offset.
 
 ## Memory of the last read
 

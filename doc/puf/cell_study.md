@@ -38,7 +38,7 @@ All figures below come from `make study KIT=sky130` on the extracted cell, at th
 | supply | mean of 8 cells changes at most 8 % | 6.11 % | sf, no mismatch; 5.77 % for the worst of 2,000 random 8-cell groups at tt |
 | headroom | 50 mV above V_DSAT for M2 and M4 at 1.62 V, 3-sigma cell | 261 mV | M2, ss_cold, -40 C; 177 mV for M4 at tt, 125 C; M3 and M5 were scored as well and have more |
 | power-up from the idle state | within t_pu | 121 ns | ss_hot, slowest of 1,600 cells |
-| power-up after a supply ramp | within t_pu | 310 ns at ss_hot, 155 ns at tt and 5.8 us at ss_cold, so t_pu is about 6 us | PEN raised 10 ns after a 100 ns ramp, slowest of 1,600 cells; the start rests on leakage, see below |
+| power-up after a supply ramp | within t_pu | 310 ns at ss_hot, 155 ns at tt and 5.8 us at ss_cold | PEN raised 10 ns after a 100 ns ramp, slowest of 1,600 cells; the start rests on leakage, see below |
 | no second operating point | every start lands on the operating point | met | the ends of every settled start lie within 0.9 % of the operating point |
 | output switch | 99 % within 1 ns of the row edge | not met | see below |
 | leakage | a disabled row adds less than 1 % at 125 C | 0.0005 % | every corner, 1.62 and 1.98 V |
@@ -78,7 +78,7 @@ At tt, 27 C and 1.8 V the extracted cell carries 2.09 uA in M2 (loop bench). BSI
 
 From the idle state, with PEN low for long enough, every loop starts within 121 ns of PEN, because the idle loop ground floats up to 1.2 to 1.5 V (ss_cold to tt) and leaves the NMOS gates high. After a supply ramp the loop sits at zero current, and leakage alone takes it out of that state. At ss_cold the slowest of 1,600 cells needs 5.8 us when PEN rises 10 ns after the ramp and 5.9 us when PEN is tied to the supply. With a fifth of the time step (`signoff sim signoff/puf_sky130.toml powerup --corner ss_cold --at window=20u --samples 16`) the slowest start of those 16 seeds moved by less than 1.5 %, so the figure is not a numerical one, but it follows the kit's leakage at -40 C, and silicon with less leakage will start later. In a probe on the first drawn form that is not kept as a bench, a PMOS that pulled the loop ground to the supply while PEN was low did not help, because M3 stays off while pg sits near the supply, so ng is not pulled up.
 
-t_pu is therefore a datasheet figure of about 6 us at ss_cold, not at ss_hot as the architecture assumed, and the tile part should decide whether the datasheet asks for PEN to be held low for a time after power-up or the tile gets a start-up path.
+A cell's t_pu is therefore about 6 us at ss_cold, not at ss_hot as the architecture assumed. This holds with the row enabled, as in the powerup bench, and not for the idle tile, whose rows are all off (SKY130 PUF tile, read cycle). Whether the datasheet asks for PEN to be held low for a time after power-up or the tile gets a start-up path is still open.
 
 ## Output switch, not met
 

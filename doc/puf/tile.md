@@ -32,7 +32,7 @@ You raise PEN once before the first read and keep it high. A read then takes 10 
 
 The next cycle starts with EQ and SAEN high. Sample R before SAEN rises. EQ overlaps the challenge by 0.5 ns, so the bitlines are still held at VSS while the row lines rise.
 
-t_eq is 2 ns. At ff_hot, samples 1 and 2, t_eq of 1, 2 and 3 ns gave the same responses after an opposite read as from a long idle (`signoff sim ... read --corner ff_hot --samples 2 --at teq=1n,2n,3n`). The shortest t_eq that holds at every corner has not been searched, so 2 ns carries margin of unknown size. The back-to-back section below gives the runs where a bit differs. With the supply already up, every bitline of the extracted tile is within 1 % of its final level 38 ns after PEN rises at ss_hot, 19 ns at ss_cold and 25 ns at tt, with 8 rows enabled and no mismatch (`signoff sim signoff/puf_sky130.toml penup --corner ss_hot,ss_cold,tt`). A start from a supply ramp is slower: the cell study puts it at about 6 us at ss_cold, set by leakage. The datasheet's t_pu has not been settled yet.
+t_eq is 2 ns. At ff_hot, samples 1 and 2, t_eq of 1, 2 and 3 ns gave the same responses after an opposite read as from a long idle (`signoff sim ... read --corner ff_hot --samples 2 --at teq=1n,2n,3n`). The shortest t_eq that holds at every corner has not been searched, so 2 ns carries margin of unknown size. The back-to-back section below gives the runs where a bit differs. With the supply already up, every bitline of the extracted tile is within 1 % of its final level 38 ns after PEN rises at ss_hot, 19 ns at ss_cold and 25 ns at tt, with 8 rows enabled and no mismatch (`signoff sim signoff/puf_sky130.toml penup --corner ss_hot,ss_cold,tt`). A start from a supply ramp rests on leakage and is much slower. The cell study's figure of about 6 us at ss_cold holds for cells whose row is enabled. An idle tile, with every row off, read 6 us after a supply ramp at ss_cold gave a wrong response, and the tile's own t_pu has not been measured.
 
 ## Figures
 
