@@ -6,7 +6,7 @@ Every cell is drawn twice: as an xschem schematic with the kit's symbols, and as
 
 ## Status
 
-The SKY130 current cell, column, sense amplifier, row buffer and the whole tile are drawn and pass DRC, LVS and extraction, and the column meets the current_change row at all seven corners. The statistics benches (mc, bits, chal) read the extracted tile one chip at a time with seeded read noise and meet the reliability, uniqueness, uniformity, per-bit uniformity and challenge_distance rows, and the wide_bitline_mirror fault is caught by the bit-3 row (`doc/puf/statistics.md`). The read bench measures the decision and energy rows on the extracted tile, and both stay open because a read that follows an opposite read differs in one bit in 3 of 28 runs. The memory bench traces that to the amplifier's floating latch tail; a trial revision that resets the tail is kept on the branch amp-tail-reset and is not landed, because it fails the reliability row at one point of the supply and temperature box (`doc/puf/amplifier.md`, memory of the last read). Every open item is a row of `signoff/pending`.
+The SKY130 current cell, column, sense amplifier, row buffer and the whole tile are drawn and pass DRC, LVS and extraction, and the column meets the current_change row at all seven corners. The statistics benches (mc, bits, chal) read the extracted tile one chip at a time with seeded read noise and meet the reliability, uniqueness, uniformity, per-bit uniformity and challenge_distance rows, and the wide_bitline_mirror fault is caught by the bit-3 row (`doc/puf/statistics.md`). The read bench measures the decision and energy rows on the extracted tile, and both stay open because a read that follows an opposite read differs in one bit in 3 of 28 runs. The memory bench traces that to the amplifier's floating latch tail; a trial revision that resets the tail was drawn on the branch amp-tail-reset, which is not in this repository, and was not landed, because it fails the reliability row at one point of the supply and temperature box (`doc/puf/amplifier.md`, memory of the last read). Every open item is a row of `signoff/pending`.
 
 | cell | schematic | layout | drc, lvs, pex |
 |---|---|---|---|

@@ -58,7 +58,7 @@ The memory figures in this table were taken before the bench's decision was move
 
 ### A trial revision
 
-A revision was drawn, reviewed (doc/design_review.rst, amplifier revision review) and measured, and is kept on the branch amp-tail-reset, not in the signed-off tile. It adds M28, nfet_01v8 0.42/0.15, which resets s to VSS while SAEN is high, puts the lower preamplifier loads' gates on a new PEN port so that the preamplifier draws nothing while PEN is low, and drives BLD from a tenth, dummy column on the challenge rows. It passes DRC and LVS, and on the extracted tile:
+A revision was drawn, reviewed (doc/design_review.rst, amplifier revision review) and measured on the branch amp-tail-reset, which was not landed and is not in this repository, so the signed-off tile does not hold it. It adds M28, nfet_01v8 0.42/0.15, which resets s to VSS while SAEN is high, puts the lower preamplifier loads' gates on a new PEN port so that the preamplifier draws nothing while PEN is low, and drives BLD from a tenth, dummy column on the challenge rows. It passes DRC and LVS, and on the extracted tile:
 
 | item | trial revision | as signed off |
 |---|---|---|
@@ -74,7 +74,7 @@ Clamping P and Q to VSS during EQ as well gained nothing on the schematic tile (
 
 ### The trial revision with a mirrored reset and a balanced crossing
 
-The branch amp-tail-reset was taken further (commit 2a4af74). M28 became two mirrored devices, M28 and M29 (nfet_01v8 0.42/0.15 each), with their sources on the centre line, their gates joined across it and s landing on both drains. s now couples to x and to y within 3 aF. The common lean did not change on the tile (31 nA at tt and 42 nA at ss_cold), so s was not its cause.
+The trial was then taken further on the same branch. M28 became two mirrored devices, M28 and M29 (nfet_01v8 0.42/0.15 each), with their sources on the centre line, their gates joined across it and s landing on both drains. s now couples to x and to y within 3 aF. The common lean did not change on the tile (31 nA at tt and 42 nA at ss_cold), so s was not its cause.
 
 The lean is parasitic. On the extracted amplifier alone (trip bench, no mismatch), averaging every capacitor with its mirror partner in the extracted netlist brought the trip point to -0.12 nA at all seven corners. Averaging one group at a time gave these parts at tt: SAEN to x and y +62 nA, VDD and VSS to x and y -50 nA, VDD and VSS to P and Q -22 nA, s to P and Q +15 nA, INL and INR to P and Q +8 nA, t to P and Q +7 nA. The x and y parts come from the crossing of x and y on the centre line. There y's second-metal jog lies beside the SAEN line, and x's first-metal jumper lies nearer the n-tap ring and the substrate. A crossing cannot be mirror symmetric, so a stub of the SAEN line, 0.34 by 0.52 um, is drawn over the x trunk to balance it.
 
